@@ -1,0 +1,275 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst     REDPAL design-review findings and their cover
+.. ----------------------------------------------------------------------
+
+==========================
+REDPAL Design-Review Table
+==========================
+
+1. Scope
+========
+
+This document keeps the project's design-review table that REDPAL
+Architecture asks for in section 9. It lists each finding of Design Review
+of the Architecture (sections 2 and 3) with its failing case, its severity,
+the fix in the plan and the test or run that covers it. Section 3 below adds
+the cases of the second review of the plan.
+
+A part that is not built yet is named by its row in ``signoff/pending``, the
+list of open items that CI prints (REDPAL Architecture, section 9).
+
+2. Findings DR-1 to DR-19
+=========================
+
+2.1 Severity
+------------
+
+Severity takes the four grades of Design Review of the Architecture,
+section 2, which are blocks release, breaks a row, costs a redesign and
+minor.
+
+2.2 Findings
+------------
+
+The table gives each finding with the case that fails, the fix in REDPAL
+Architecture and what covers it in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At probe rates, the IIP3 corners, their fault rerun, a ``conv`` run on a
+       top that holds both DACs and the DAC runs already reach about 100 CPU
+       minutes before DRC, LVS or extraction start.
+     - blocks release
+     - DACs stay out of the mixer benches. The current row moves to the short
+       ``supply`` bench on the top, gain stays on the core, and every CI run is
+       counted in a budget.
+     - Not built yet. Pending row ``plan:budget``.
+   * - DR-2
+     - Five hundred DC-biased DAC devices beside the 42-device core raise its
+       cost from 3 to 40 CPU s per simulated microsecond.
+     - blocks release
+     - The DACs form a block of their own, and the mixer brings the TIA
+       inputs out as pins.
+     - Not built yet. Pending row ``plan:mixer:run:rates``.
+   * - DR-3
+     - A periodic PWL replay of the LO makes every point a breakpoint, at 25
+       s/us against 5.2 s/us with pulse sources.
+     - blocks release
+     - The core's benches drive the quad gates with trapezoidal pulses at the
+       worst end of the LO envelope, and the generator is held to that
+       envelope on the ``supply`` bench (see DR-15).
+     - Not built yet. Pending rows ``plan:mixer:spec:lo_duty``,
+       ``plan:mixer:spec:lo_gap``, ``plan:mixer:spec:lo_edge`` and
+       ``plan:mixer:run:top_vs_core``.
+   * - DR-4
+     - A noise figure to +-1 dB at 50 kHz needs about 0.8 ms of simulated
+       time, 33 to 67 CPU minutes per corner, at three corners.
+     - blocks release
+     - The bench states its accuracy and derives its window from it. CI runs
+       tt only, and the long run is taken outside CI.
+     - Not built yet. Pending rows ``plan:mixer:stretch:nf`` and
+       ``plan:budget``.
+   * - DR-5
+     - IM3 of -54 dBc at 70 kHz and -58 dBc at 160 kHz at -25 dBm gives +2 dBm,
+       which fails. The weaker side alone gives +4 dBm, which passes.
+     - breaks a row
+     - IIP3 comes from the stronger IM3 side, each side referred through its
+       own IF gain.
+     - Not built yet. Pending row ``plan:mixer:check:iip3_post``, whose tests
+       take unequal sides in both orders.
+   * - DR-6
+     - A pole at 290 kHz is 0.49 dB down at 100 kHz, so a -3 dB point referred
+       to the 100 kHz gain reads 322 kHz and passes a failing design.
+     - breaks a row
+     - Bandwidth is found against the maximum in-band gain at the lowest IF
+       offset.
+     - Not built yet. Pending row ``plan:mixer:check:bw_post``, whose test
+       with a 290 kHz pole must fail.
+   * - DR-7
+     - An exactly linear switched mixer shows false IM3 at -68 dBc with a 1 ns
+       maximum step. A +3 dBm IIP3 at -24 dBm input needs -54 dBc read to
+       1 dB.
+     - breaks a row
+     - Every IM3 deck limits the maximum time step to 0.3 ns or less.
+     - Not built yet. Pending row ``plan:mixer:check:iip3_post``, which holds
+       the linear reference deck whose false IM3 must stay below -90 dBc.
+   * - DR-8
+     - One MSB unit moved by 70 um shifts the 31/32 DNL by about 0.001 LSB
+       against a spread of 0.1 LSB. A patch on the pattern only crashes the
+       generator's own centroid test.
+     - blocks release
+     - The fault is planted after the generator's test and caught by
+       ``checks/centroids.py``. The DNL shift is computed in the DAC's
+       ``design.md`` and listed.
+     - Not built yet. Pending rows ``plan:dac:check:centroids`` and
+       ``plan:dac:faults:msb_out_of_centroid``.
+   * - DR-9
+     - With one shared input DC, the two gate-source drops are 1.32 V at ss
+       85 C and 1.71 V at ss -40 C, against a 1.62 V supply that must also
+       hold the tail and cascode devices.
+     - costs a redesign
+     - The NMOS and PMOS inputs get separate DC bias through input
+       capacitors, and the headroom of every stack is summed at the
+       slow-cold crossing before the study.
+     - Not built yet. Pending rows ``plan:mixer:doc:design_md`` and
+       ``plan:mixer:run:crossings``.
+   * - DR-10
+     - Inside a block-level p+ ring, a Gm pair without its own ring still has
+       its gates in a closed strapped ring, so the check passed. Two rings
+       that share a tap bar merged into one shape.
+     - blocks release
+     - The check works cell by cell against the innermost ring of the
+       device's own primitive cell, and finds rings as holes of the merged
+       tap shape.
+     - ``tests/test_guard_rings.py``, with cases drawn by
+       ``tests/cases/guard_ring_cases.py``, and the gallery fault
+       ``drop_pair_ring`` in ``signoff/gallery.toml``. The mixer's own ring
+       fault is not built yet. Pending row ``plan:mixer:fault:guard_ring``.
+   * - DR-11
+     - The KLayout deck ``sky130A_mr.drc`` names metal rules ``m1.x`` and has
+       no line for poly.7, poly.8, licon.5a, licon.5c, licon.8a or licon.11.
+     - costs a redesign
+     - Rule values are read back from Magic's ``sky130A.tech`` and compared
+       with the KLayout deck where it states the same rule.
+     - ``tests/test_rules.py``.
+   * - DR-12
+     - With 63 steered units the net current is (2c - 63) Iu, so codes 31 and
+       32 give -Iu and +Iu and no code gives zero.
+     - minor
+     - A 64th unit is fixed to the negative input, and one LSB is 2 Iu.
+     - Not built yet. Pending rows ``dac:spec:dnl_carry`` and
+       ``plan:dac:check:linearity``.
+   * - DR-13
+     - A 20 um quad switch with its channel at 0.9 V has about 0.4 kohm at tt
+       and 1.3 kohm at ``ss_hot``.
+     - costs a redesign
+     - The TIA input common mode sits near 0.5 V, with a PMOS-input OTA.
+     - Not built yet. Pending rows ``plan:mixer:doc:design_md`` (Ron per
+       corner) and ``plan:mixer:cell:tia``.
+   * - DR-14
+     - ``signoff`` refuses ``fails = "goals"``, so a fault aimed at
+       guarantees kept as goals cannot be planted.
+     - blocks release
+     - Datasheet guarantees are extra ``[[spec]]`` rows of the project's
+       configuration.
+     - Not built yet. Pending rows ``plan:mixer:spec:iip3_guarantee`` and
+       ``plan:mixer:fault:aux_half_width``.
+   * - DR-15
+     - The wire from the LO buffers to the quad gates exists only in
+       ``mixer_top``. About 24 fF of route on 60 fF of gate turns a 100 ps
+       edge into about 140 ps.
+     - breaks a row
+     - The LO figures come from the ``supply`` run on ``mixer_top``, probed
+       at quad-gate nets labelled in the top cell.
+     - Not built yet. Pending rows ``plan:mixer:spec:lo_duty``,
+       ``plan:mixer:spec:lo_gap`` and ``plan:mixer:spec:lo_edge``.
+   * - DR-16
+     - A 150 ps gap lets the Gm output jump by about 31 mV. IIP3 is worst at
+       the largest gap, while gain and noise are worst at the smallest.
+     - breaks a row
+     - The gap envelope has a lower and an upper limit, and each core bench
+       takes the end that is worst for its row.
+     - Not built yet. Pending rows ``plan:mixer:spec:lo_gap``,
+       ``mixer:spec:gain``, ``mixer:spec:iip3`` and ``mixer:spec:bw``.
+   * - DR-17
+     - ``spec`` items are named by row, so a fault on the guarantee row reruns
+       all three corners, about 16 minutes of serial time on 2 cores.
+     - blocks release
+     - A tt-only project row ``iip3_guarantee_tt`` is the fault's target.
+     - Not built yet. Pending rows ``plan:mixer:spec:iip3_guarantee_tt``,
+       ``plan:mixer:fault:aux_half_width`` and ``plan:budget``.
+   * - DR-18
+     - About 80 CPU minutes of simulation at pre-extraction rates come before
+       DRC, LVS, extraction, builds and tests, and trnoise adds time points.
+     - blocks release
+     - DR-17, noise counted at its own measured rate, and the counted
+       budget.
+     - Not built yet. Pending row ``plan:budget``.
+   * - DR-19
+     - A locked corner takes no extra parameters and a plain deck learns only
+       ``{vdd}``, so pulse timing per corner cannot reach the deck.
+     - minor
+     - One LO envelope holds for all corners.
+     - Not built yet. Pending rows ``mixer:spec:gain``, ``mixer:spec:iip3``
+       and ``mixer:spec:bw``.
+
+3. Second review cases DR-20 to DR-25
+=====================================
+
+A person filed these six cases from reading the plan. No simulation was run
+for them, so each stands as a claim that its bench or run must settle. They
+carry no severity grade, because the filer gave none. Each fix is written into
+the reason of its pending row, since the block design documents do not exist
+yet.
+
+The table gives each case with its fix, its status and its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 10 18
+
+   * - Id
+     - Case
+     - Fix
+     - Status
+     - Pending row
+   * - DR-20
+     - At power-up with the TIA inputs and outputs at VDD, the PMOS input pair
+       is off. Cc blocks DC and Rf sets the input common mode from the
+       outputs, so the OTA can stay dead. Every bench starts from the
+       simulator's operating point and cannot show it.
+     - A start-up bench at every corner ramps VDD and iref in both orders, and
+       once starts with the TIA inputs and outputs at VDD. The TIA must
+       recover, with a start-up device if needed.
+     - not built yet
+     - ``plan:mixer:bench:startup``
+   * - DR-21
+     - IIP3 is taken at one unstated tone level. With gm'' cancellation the
+       fifth-order term can make a partial IM3 null, so the IM3 reads 6 dB
+       low at that level.
+     - The bench states its tone power and repeats 6 dB lower at every
+       corner, outside CI if the budget requires. The lower IIP3 is judged,
+       and the post script's test gains an a5 term.
+     - not built yet
+     - ``plan:mixer:bench:iip3_low_tone``
+   * - DR-22
+     - The I/Q order is never defined. The gate orders I+, Q+, I-, Q- and
+       I+, Q-, I-, Q+ mirror the spectrum.
+     - The pin table states which IF output leads for RF above LO, and the
+       gate order. The ``supply`` bench checks the order, and the whole-top
+       run checks the sign of the I/Q phase.
+     - not built yet
+     - ``plan:mixer:pins:iq_order``
+   * - DR-23
+     - The whole mixer can miss gain or IIP3 and still be accepted. A core at
+       18.1 dB and a top at 17.7 dB pass the 0.5 dB comparison.
+     - The comparison stays, and the whole top's gain and IIP3 are also held
+       to the limits at all three corners, outside CI.
+     - not built yet
+     - ``plan:mixer:run:top_limits``
+   * - DR-24
+     - The I/Q imbalance bench runs the nominal netlist with ideal equal
+       pulses and leaves out the main causes. An on-time of 2.425 ns against
+       2.5 ns in a 10 ns period already gives 0.2 dB.
+     - The LO envelope gets a limit on the I-to-Q on-time difference, checked
+       with mismatch and applied in ``conv``, and ``iq_imbalance`` is judged
+       over mismatch samples.
+     - not built yet
+     - ``plan:mixer:spec:lo_skew`` and ``plan:mixer:stretch:iq_imbalance``
+   * - DR-25
+     - The noise row can pass a 16 dB mixer. A 100 us window over 40 kHz
+       holds about four bins, with a standard deviation near 50 %, and a
+       lucky fixed seed then passes every run.
+     - The bench prints ``nf_db`` as the upper 95 % confidence limit, with a
+       window chosen so that a compliant design can pass. The longer run is
+       held to 14 dB too.
+     - not built yet
+     - ``plan:mixer:stretch:nf``

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------
+# redpal      SKY130 analog layout primitives on klayout.db
+# ----------------------------------------------------------------------
+"""SKY130 analog layout primitives drawn with klayout.db."""
+
+__version__ = "0.1.0"

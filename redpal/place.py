@@ -1,0 +1,441 @@
+# ----------------------------------------------------------------------
+# place.py    letter patterns, common centroids and placement records
+# ----------------------------------------------------------------------
+"""Placement patterns written as grids of capital letters.
+
+Each letter names one device and each character one unit. The letter D
+marks a dummy unit. Rows are written top row first, while positions and
+coordinates count rows from the bottom.
+"""
+
+import string
+from fractions import Fraction
+
+DUMMY = "D"
+LETTERS = frozenset(string.ascii_uppercase)
+
+# A pattern that is not a palindrome is placed by an exact search.
+# Beyond SEARCH_UNITS units, or after SEARCH_STEPS steps, the generator
+# stops and says so rather than claim that no placement exists.
+SEARCH_UNITS = 64
+SEARCH_STEPS = 2_000_000
+
+# ----------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------
+
+
+class PatternError(ValueError):
+    """A malformed pattern, or a count with no common-centroid placement."""
+
+
+# ----------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------
+
+
+class Pattern:
+    """A grid of unit letters, top row first."""
+
+    def __init__(self, rows):
+        if not isinstance(rows, (list, tuple)):
+            raise PatternError(f"pattern rows must be a list of strings, not {type(rows).__name__}")
+        if not rows:
+            raise PatternError("pattern has no rows")
+
+        for index, row in enumerate(rows):
+            if not isinstance(row, str):
+                raise PatternError(f"pattern row {index} is {type(row).__name__}, not a string")
+            if not row:
+                raise PatternError(f"pattern row {index} is empty")
+            stray = sorted(set(row) - LETTERS)
+            if stray:
+                raise PatternError(f"pattern row {index} '{row}' holds {stray}; only A to Z are allowed")
+
+        widths = sorted({len(row) for row in rows})
+        if len(widths) > 1:
+            raise PatternError(f"pattern rows differ in length {widths}")
+
+        self.rows = tuple(rows)
+        self.columns = widths[0]
+        self.row_count = len(rows)
+        if not self.letters():
+            raise PatternError(f"pattern '{self}' holds dummies only")
+
+    @classmethod
+    def parse(cls, text):
+        """Read rows joined by "/", as in "DABBAD/DBAABD"."""
+        if not isinstance(text, str):
+            raise PatternError(f"pattern text must be a string, not {type(text).__name__}")
+        return cls(text.split("/"))
+
+    def letters(self):
+        return sorted(set("".join(self.rows)) - {DUMMY})
+
+    def counts(self):
+        text = "".join(self.rows)
+        return {letter: text.count(letter) for letter in self.letters()}
+
+    def positions(self, letter):
+        """Return [(column, row from bottom), ...], bottom row first."""
+        _check_letter(letter)
+        found = []
+        for row_from_bottom, row in enumerate(reversed(self.rows)):
+            found.extend((column, row_from_bottom)
+                         for column, unit in enumerate(row) if unit == letter)
+        return found
+
+    def __str__(self):
+        return "/".join(self.rows)
+
+    def __repr__(self):
+        return f"Pattern.parse('{self}')"
+
+    def __eq__(self, other):
+        return isinstance(other, Pattern) and self.rows == other.rows
+
+    def __hash__(self):
+        return hash(self.rows)
+
+
+# ----------------------------------------------------------------------
+# Centroids
+# ----------------------------------------------------------------------
+
+
+def centroid(pattern, letter, pitch_x, pitch_y):
+    """Return the exact centre of the letter's unit centres in nm."""
+    _check_pattern(pattern)
+    _check_pitches(pitch_x, pitch_y)
+    places = pattern.positions(letter)
+    if not places:
+        raise PatternError(f"letter {letter} does not occur in pattern '{pattern}'")
+
+    units = len(places)
+    x = sum(Fraction(2 * column + 1, 2) for column, _ in places) * pitch_x / units
+    y = sum(Fraction(2 * row + 1, 2) for _, row in places) * pitch_y / units
+    return x, y
+
+
+def pattern_centre(pattern, pitch_x, pitch_y):
+    """Return the exact centre of the whole grid, dummies included."""
+    _check_pattern(pattern)
+    _check_pitches(pitch_x, pitch_y)
+    return (Fraction(pattern.columns * pitch_x, 2),
+            Fraction(pattern.row_count * pitch_y, 2))
+
+
+def check_common_centroid(pattern, pitch_x, pitch_y):
+    """Return the pattern centre in integer nm, or raise PatternError.
+
+    Every device letter's centroid must equal the centre exactly, and the
+    centre must fall on an integer nm.
+    """
+    centre = pattern_centre(pattern, pitch_x, pitch_y)
+    if any(value.denominator != 1 for value in centre):
+        raise PatternError(
+            f"pattern '{pattern}' at pitch {pitch_x} x {pitch_y} nm has its centre at "
+            f"({_nm(centre[0])}, {_nm(centre[1])}) nm, off the integer nm grid")
+
+    off = []
+    for letter in pattern.letters():
+        x, y = centroid(pattern, letter, pitch_x, pitch_y)
+        if (x, y) != centre:
+            off.append(f"{letter} at ({_nm(x)}, {_nm(y)})")
+    if off:
+        raise PatternError(
+            f"pattern '{pattern}' is not common-centroid about "
+            f"({centre[0]}, {centre[1]}) nm: " + ", ".join(off))
+    return int(centre[0]), int(centre[1])
+
+
+# ----------------------------------------------------------------------
+# Pattern generators
+# ----------------------------------------------------------------------
+
+
+def common_centroid_row(counts, dummies=1):
+    """Return one common-centroid row with `dummies` dummies at each end."""
+    counts = _check_counts(counts)
+    _check_whole(dummies, "dummies", least=0)
+
+    units = _centred_sequence(counts, 1, sum(counts.values()))
+    pad = DUMMY * dummies
+    return Pattern([pad + units + pad])
+
+
+def common_centroid_grid(counts, rows, dummies=1):
+    """Return a common-centroid grid of `rows` rows inside a dummy ring."""
+    counts = _check_counts(counts)
+    _check_whole(rows, "rows", least=1)
+    _check_whole(dummies, "dummies", least=0)
+
+    total = sum(counts.values())
+    if total % rows:
+        raise PatternError(f"{total} units do not fill {rows} rows evenly")
+    columns = total // rows
+
+    units = _centred_sequence(counts, rows, columns)
+    pad = DUMMY * dummies
+    ring = [DUMMY * (columns + 2 * dummies)] * dummies
+    body = [pad + units[start:start + columns] + pad
+            for start in range(0, total, columns)]
+    return Pattern(ring + body + ring)
+
+
+def interdigitated_row(counts, dummies=1):
+    """Return the units spread evenly along one row, with no centroid promise."""
+    counts = _check_counts(counts)
+    _check_whole(dummies, "dummies", least=0)
+
+    pad = DUMMY * dummies
+    return Pattern([pad + _spread(counts) + pad])
+
+
+def _spread(counts):
+    """Interleave letters so that each is spread evenly along the sequence."""
+    slots = []
+    for letter, units in counts.items():
+        slots.extend((Fraction(2 * index + 1, 2 * units), letter) for index in range(units))
+    return "".join(letter for _, letter in sorted(slots))
+
+
+def _centred_sequence(counts, rows, columns):
+    """Return the device units in raster order, top row first.
+
+    A palindrome in raster order is a grid symmetric about its centre
+    point, so it serves one row and many rows alike.
+    """
+    total = rows * columns
+    odd = sorted(letter for letter, units in counts.items() if units % 2)
+    shape = f"{rows} x {columns}" if rows > 1 else f"a row of {columns}"
+
+    if len(odd) <= 1:
+        half = _spread({letter: units // 2 for letter, units in counts.items() if units > 1})
+        return half + "".join(odd) + half[::-1]
+
+    # An odd count has a half-unit centre along an even side
+    if rows % 2 == 0 or columns % 2 == 0:
+        raise PatternError(
+            f"counts {_show(counts)} have no common-centroid placement in {shape}: "
+            f"{', '.join(odd)} have odd counts and cannot centre on an even side")
+    if total > SEARCH_UNITS:
+        raise PatternError(
+            f"counts {_show(counts)} in {shape} are too large to search: {total} units "
+            f"with {len(odd)} odd counts have no palindrome, and the search stops at "
+            f"{SEARCH_UNITS} units")
+    sequence = _search(counts, rows, columns)
+    if sequence is None:
+        raise PatternError(
+            f"counts {_show(counts)} have no common-centroid placement in {shape}; "
+            f"the exact search tried every arrangement")
+    return sequence
+
+
+# ----------------------------------------------------------------------
+# Exact search
+# ----------------------------------------------------------------------
+
+
+class _GiveUp(Exception):
+    pass
+
+
+def _search(counts, rows, columns):
+    """Return an exact common-centroid raster sequence, or None if none exists.
+
+    Coordinates are doubled and centred so every target sum is 0. Cells
+    are filled from the outside in, each followed by its mirror through
+    the centre. A mirror cell first tries the letter of its partner, and
+    any other cell first tries the letter furthest behind its share.
+    A branch is cut when a letter's remaining sum lies outside what its
+    remaining units can still reach, or when two last units need the
+    same cell. Failed states are remembered without letter names, since
+    letters in the same state are alike.
+    """
+    grid = [(2 * column - (columns - 1), 2 * row - (rows - 1))
+            for row in range(rows) for column in range(columns)]
+    order = []
+    for cell in sorted(grid, key=lambda cell: (-(cell[0] ** 2 + cell[1] ** 2), -cell[1], -cell[0])):
+        mirror = (-cell[0], -cell[1])
+        if cell not in order:
+            order.append(cell)
+            if mirror not in order:
+                order.append(mirror)
+    total = len(order)
+    cells = set(grid)
+
+    reach = []
+    for start in range(total + 1):
+        reach.append((_reach([x for x, _ in order[start:]]),
+                      _reach([y for _, y in order[start:]])))
+
+    letters = sorted(counts)
+    state = {letter: [counts[letter], 0, 0] for letter in letters}
+    placed = {}
+    failed = set()
+    steps = [0]
+
+    def feasible(start):
+        reach_x, reach_y = reach[start]
+        last = set()
+        for left, sum_x, sum_y in state.values():
+            if not left:
+                if sum_x or sum_y:
+                    return False
+                continue
+            low_x, high_x = reach_x[left]
+            low_y, high_y = reach_y[left]
+            if not (low_x <= -sum_x <= high_x and low_y <= -sum_y <= high_y):
+                return False
+            if left == 1:
+                cell = (-sum_x, -sum_y)
+                if cell in last or cell in placed or cell not in cells:
+                    return False
+                last.add(cell)
+        return True
+
+    def preference(start):
+        partner = placed.get((-order[start][0], -order[start][1]))
+        behind = sorted(letters, key=lambda letter: (-Fraction(state[letter][0], counts[letter]), letter))
+        if partner is None:
+            return behind
+        return [partner] + [letter for letter in behind if letter != partner]
+
+    def extend(start):
+        if start == total:
+            return True
+        key = (start, tuple(sorted(tuple(entry) for entry in state.values())))
+        if key in failed:
+            return False
+        steps[0] += 1
+        if steps[0] > SEARCH_STEPS:
+            raise _GiveUp
+
+        x, y = order[start]
+        for letter in preference(start):
+            entry = state[letter]
+            if not entry[0]:
+                continue
+            entry[0] -= 1
+            entry[1] += x
+            entry[2] += y
+            placed[(x, y)] = letter
+            if feasible(start + 1) and extend(start + 1):
+                return True
+            del placed[(x, y)]
+            entry[0] += 1
+            entry[1] -= x
+            entry[2] -= y
+
+        failed.add(key)
+        return False
+
+    try:
+        found = extend(0)
+    except _GiveUp:
+        raise PatternError(
+            f"counts {_show(counts)} in {rows} x {columns}: the search stopped after "
+            f"{SEARCH_STEPS} steps without deciding whether a placement exists") from None
+    return "".join(placed[cell] for cell in grid) if found else None
+
+
+def _reach(values):
+    """Return [(least, greatest) sum of k values for k = 0, 1, ...]."""
+    ordered = sorted(values)
+    reach = [(0, 0)]
+    for k in range(1, len(ordered) + 1):
+        reach.append((sum(ordered[:k]), sum(ordered[-k:])))
+    return reach
+
+
+# ----------------------------------------------------------------------
+# Placement record
+# ----------------------------------------------------------------------
+
+
+class Placement:
+    """A pattern laid out at fixed pitches from an origin in nm."""
+
+    def __init__(self, pattern, pitch_x, pitch_y, origin=(0, 0)):
+        _check_pattern(pattern)
+        _check_pitches(pitch_x, pitch_y)
+        if (not isinstance(origin, (list, tuple)) or len(origin) != 2
+                or not all(_is_int(value) for value in origin)):
+            raise PatternError(f"origin must be a pair of integer nm, not {origin!r}")
+        self.pattern = pattern
+        self.pitch_x = pitch_x
+        self.pitch_y = pitch_y
+        self.origin = (origin[0], origin[1])
+
+    def units(self):
+        """Return [(letter, column, row, x, y), ...] at unit lower-left corners."""
+        x0, y0 = self.origin
+        found = []
+        for row, text in enumerate(reversed(self.pattern.rows)):
+            for column, letter in enumerate(text):
+                found.append((letter, column, row,
+                              x0 + column * self.pitch_x, y0 + row * self.pitch_y))
+        return found
+
+    def centre(self, letter):
+        x, y = centroid(self.pattern, letter, self.pitch_x, self.pitch_y)
+        return x + self.origin[0], y + self.origin[1]
+
+    def as_dict(self):
+        return {
+            "pattern": str(self.pattern),
+            "pitch_x": self.pitch_x,
+            "pitch_y": self.pitch_y,
+            "origin":  list(self.origin),
+            "units":   [list(unit) for unit in self.units()],
+        }
+
+
+# ----------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------
+
+
+def _is_int(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _check_whole(value, name, least):
+    if not _is_int(value) or value < least:
+        raise PatternError(f"{name} must be an integer of at least {least}, not {value!r}")
+
+
+def _check_pitches(pitch_x, pitch_y):
+    for name, value in (("pitch_x", pitch_x), ("pitch_y", pitch_y)):
+        _check_whole(value, name, least=1)
+
+
+def _check_pattern(pattern):
+    if not isinstance(pattern, Pattern):
+        raise PatternError(f"expected a Pattern, not {type(pattern).__name__}")
+
+
+def _check_letter(letter):
+    if not isinstance(letter, str) or len(letter) != 1 or letter not in LETTERS:
+        raise PatternError(f"a unit letter is one of A to Z, not {letter!r}")
+
+
+def _check_counts(counts):
+    """Return the counts in letter order, or raise on a bad entry."""
+    if not isinstance(counts, dict) or not counts:
+        raise PatternError(f"counts must be a non-empty dict of letter to units, not {counts!r}")
+    for letter, units in counts.items():
+        _check_letter(letter)
+        if letter == DUMMY:
+            raise PatternError(f"{DUMMY} is the dummy letter and cannot name a device")
+        _check_whole(units, f"count of {letter}", least=1)
+    return {letter: counts[letter] for letter in sorted(counts)}
+
+
+def _show(counts):
+    return ", ".join(f"{letter}={units}" for letter, units in counts.items())
+
+
+def _nm(value):
+    return str(value) if value.denominator == 1 else f"{float(value):g}"

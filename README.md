@@ -1,0 +1,110 @@
+# REDPAL
+
+REDPAL is a Python library of SKY130 analog layout primitives drawn with
+`klayout.db`, and the blocks that prove it. The plan is REDPAL Architecture.
+This release holds the library core and the primitive gallery. The FM I/Q
+passive mixer and the 6-bit DCOC current DAC are configured for sign-off but
+not drawn yet, and every part still missing stands in `signoff/pending`.
+
+## 1. Commands
+
+A fresh machine needs two commands, run from the repository's root.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the `redpal` package and pytest, draws every gallery layout and runs `signoff run` on every configuration |
+| `make test` | runs the unit tests, then `signoff run` on the gallery, the mixer and the DAC, printing each run's CPU time |
+
+`make test` fails when a sign-off run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+CI runs it through `.ci/run`, which installs what it uses, sets an empty
+HOME and prints `signoff/pending` at the end. Smaller targets are listed in
+the table below.
+
+| Target | What it does |
+|---|---|
+| `make setup` | `pip install -e .[test]` into `$PYTHON_EXE` |
+| `make gds` | draws the gallery into `build/gds/` |
+| `make check-guard-rings` | runs `checks/guard_rings.py` on the gallery GDS |
+| `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
+| `make unit` | pytest alone |
+
+## 2. Tools the project needs
+
+The table lists what must be on the machine. `.ci/run` stops with a message
+when one of the tools is missing.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC in KLayout and Magic, LVS with Magic and Netgen, extraction, benches and planted faults |
+| Magic, Netgen, ngspice, KLayout | driven by `signoff` |
+| Python 3 with `klayout` and `numpy` (`$PYTHON_EXE`) | the library, the gallery scripts and the own checks |
+| the sky130A kit under `$PDK_ROOT` | layer map, design rules and device models |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` has failing items, each listed in `signoff/pending`, and is
+not signed off.
+
+## 3. What comes out
+
+Every output lands in `build/`, which is never committed.
+
+| Path | Contents |
+|---|---|
+| `build/gds/CELL.gds` | one GDS per gallery cell, pins and labels on metal in the top cell |
+| `build/signoff/NAME/report.json` | the verdict, figures and items of a sign-off run |
+| `build/signoff/NAME/spec/table.md` | the specification table of the run |
+
+## 4. Gallery
+
+The gallery signs off each primitive as drawn (`signoff/gallery.toml`). The
+table lists its cells, each with a layout script and a hand-written SPICE
+schematic of the same name in `gallery/`.
+
+| Cell | Primitive |
+|---|---|
+| `nfet_min` | `nfet_01v8`, W 0.42 um, L 0.15 um, one finger |
+| `nfet_f4` | `nfet_01v8`, four fingers of 1 um by 0.5 um, one dummy finger at each end |
+| `nfet_stack` | `nfet_01v8`, two fingers of 1 um by 0.15 um, every port stacked to met4 |
+| `pfet_min` | `pfet_01v8`, W 0.42 um, L 0.15 um, one finger |
+| `pfet_f6` | `pfet_01v8`, six fingers of 2 um by 0.15 um, one dummy finger at each end |
+| `pair_nfet` | NMOS pair in pattern DABBAD, units of two 2 um by 0.5 um fingers, inside a block ring |
+
+Each device sits in its own guard ring. The gallery's rows bound each cell's
+area and the wiring capacitance imbalance of the pair's drains and gates.
+The planted fault `drop_pair_ring` removes the pair's own ring and must be
+caught by `checks/guard_rings.py`.
+
+## 5. Library
+
+The table lists the modules of the `redpal` package.
+
+| Module | Provides |
+|---|---|
+| `redpal.tech` | kit layers read from `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp` |
+| `redpal.rules` | design rules under the kit's names, in nm |
+| `redpal.contacts` | contact and via arrays, via stacks from li1 to met4 |
+| `redpal.devices` | `nfet_01v8` and `pfet_01v8` of any legal W, L and finger count, with dummy fingers |
+| `redpal.guard_ring` | closed p+ and n+ tap rings, strapped in li1 and met1 |
+| `redpal.place` | letter patterns, exact common centroids, placement records |
+| `redpal.primitives` | `diff_pair` |
+| `redpal.views` | ports, pin shapes, labels and GDS output |
+
+Sizes are integers in nm on the kit's 5 nm grid. A size below the kit's
+minimum, off the grid or not an integer, an unknown device kind and a count
+with no common-centroid placement each raise a `ValueError` that quotes the
+value, and nothing is drawn.
+
+## 6. Own checks and tests
+
+`checks/guard_rings.py` requires every MOS gate to lie inside the innermost
+closed tap ring of the right kind drawn in its own cell and strapped in
+li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
+gallery's capacitance rows. The tests in `tests/` cover these, the rule
+read-back from the kit's Magic technology file and KLayout deck, the
+placement code and the generators.
+
+## 7. Open items
+
+`signoff/pending` holds one row for every failing sign-off item and for
+every row, cell, view and fault of the plan that is not built yet. No
+release is cut while it holds a row.
