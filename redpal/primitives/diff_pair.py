@@ -29,6 +29,8 @@ def diff_pair(layout, kind="nfet_01v8", width=1000, length=150, units=2, dummies
         pattern = pair_pattern(units, dummies)
     elif isinstance(pattern, str):
         pattern = place.Pattern.parse(pattern)
+    elif not isinstance(pattern, place.Pattern):
+        raise place.PatternError(f"pattern must be a Pattern or its string, got {pattern!r}")
     if pattern.row_count != 1:
         raise place.PatternError(f"diff_pair draws one row of units, got {pattern.row_count} rows in {pattern}")
     if set(pattern.letters()) != {"A", "B"}:

@@ -68,9 +68,10 @@ schematic of the same name in `gallery/`.
 | `pfet_min` | `pfet_01v8`, W 0.42 um, L 0.15 um, one finger |
 | `pfet_f6` | `pfet_01v8`, six fingers of 2 um by 0.15 um, one dummy finger at each end |
 | `pair_nfet` | NMOS pair in pattern DABBAD, units of two 2 um by 0.5 um fingers, inside a block ring |
+| `pair_pfet` | PMOS pair in pattern DABABBABAD, units of two 5 um by 1 um fingers |
 
 Each device sits in its own guard ring. The gallery's rows bound each cell's
-area and the wiring capacitance imbalance of the pair's drains and gates.
+area and the wiring capacitance imbalance of each pair's drains and gates.
 The planted fault `drop_pair_ring` removes the pair's own ring and must be
 caught by `checks/guard_rings.py`.
 
