@@ -12,13 +12,14 @@ import string
 from fractions import Fraction
 
 DUMMY = "D"
-LETTERS = frozenset(string.ascii_uppercase)
+_LETTERS = frozenset(string.ascii_uppercase)
 
-# A pattern that is not a palindrome is placed by an exact search.
-# Beyond SEARCH_UNITS units, or after SEARCH_STEPS steps, the generator
-# stops and says so rather than claim that no placement exists.
+# Counts with no palindrome are built from zero-sum cores, and failing
+# that are searched exactly. Beyond SEARCH_UNITS units, or after
+# SEARCH_STEPS steps, the search stops and says so rather than claim
+# that no placement exists.
 SEARCH_UNITS = 64
-SEARCH_STEPS = 2_000_000
+SEARCH_STEPS = 200_000
 
 # ----------------------------------------------------------------------
 # Errors
@@ -48,7 +49,7 @@ class Pattern:
                 raise PatternError(f"pattern row {index} is {type(row).__name__}, not a string")
             if not row:
                 raise PatternError(f"pattern row {index} is empty")
-            stray = sorted(set(row) - LETTERS)
+            stray = sorted(set(row) - _LETTERS)
             if stray:
                 raise PatternError(f"pattern row {index} '{row}' holds {stray}; only A to Z are allowed")
 
@@ -117,7 +118,7 @@ def centroid(pattern, letter, pitch_x, pitch_y):
     return x, y
 
 
-def pattern_centre(pattern, pitch_x, pitch_y):
+def _grid_centre(pattern, pitch_x, pitch_y):
     """Return the exact centre of the whole grid, dummies included."""
     _check_pattern(pattern)
     _check_pitches(pitch_x, pitch_y)
@@ -131,7 +132,7 @@ def check_common_centroid(pattern, pitch_x, pitch_y):
     Every device letter's centroid must equal the centre exactly, and the
     centre must fall on an integer nm.
     """
-    centre = pattern_centre(pattern, pitch_x, pitch_y)
+    centre = _grid_centre(pattern, pitch_x, pitch_y)
     if any(value.denominator != 1 for value in centre):
         raise PatternError(
             f"pattern '{pattern}' at pitch {pitch_x} x {pitch_y} nm has its centre at "
@@ -208,6 +209,7 @@ def _centred_sequence(counts, rows, columns):
     """
     total = rows * columns
     odd = sorted(letter for letter, units in counts.items() if units % 2)
+    single = [letter for letter in odd if counts[letter] == 1]
     shape = f"{rows} x {columns}" if rows > 1 else f"a row of {columns}"
 
     if len(odd) <= 1:
@@ -219,17 +221,201 @@ def _centred_sequence(counts, rows, columns):
         raise PatternError(
             f"counts {_show(counts)} have no common-centroid placement in {shape}: "
             f"{', '.join(odd)} have odd counts and cannot centre on an even side")
+    if len(single) > 1:
+        raise PatternError(
+            f"counts {_show(counts)} have no common-centroid placement in {shape}: "
+            f"the single units {', '.join(single)} would all need the centre cell")
+
+    sequence = _odd_cores(counts, rows, columns)
+    if sequence is not None:
+        return sequence
     if total > SEARCH_UNITS:
         raise PatternError(
             f"counts {_show(counts)} in {shape} are too large to search: {total} units "
-            f"with {len(odd)} odd counts have no palindrome, and the search stops at "
-            f"{SEARCH_UNITS} units")
+            f"with {len(odd)} odd counts have no palindrome and no constructed "
+            f"placement, and the search stops at {SEARCH_UNITS} units")
     sequence = _search(counts, rows, columns)
     if sequence is None:
         raise PatternError(
             f"counts {_show(counts)} have no common-centroid placement in {shape}; "
             f"the exact search tried every arrangement")
     return sequence
+
+
+# ----------------------------------------------------------------------
+# Odd-count cores
+# ----------------------------------------------------------------------
+
+
+def _odd_cores(counts, rows, columns):
+    """Place three or more odd counts by construction, or return None.
+
+    One odd letter takes the centre cell, and each other odd letter takes
+    a zero-sum triple of cells. The triples come in mirrored pairs where
+    possible, and otherwise only their union is symmetric. What is left
+    is symmetric about the centre and is dealt out in mirrored pairs,
+    outermost first. None means only that the construction found
+    nothing, not that no placement exists.
+    """
+    half = [(2 * column - (columns - 1), 2 * row - (rows - 1))
+            for row in range(rows) for column in range(columns)][rows * columns // 2 + 1:]
+    half.sort(key=lambda cell: (cell[0] ** 2 + cell[1] ** 2, cell[1], cell[0]))
+    odd = sorted((letter for letter, units in counts.items() if units % 2),
+                 key=lambda letter: (counts[letter] != 1, -counts[letter], letter))
+    centre_letter, paired = odd[0], sorted(odd[1:])
+
+    triples = _zero_sum_triples(half, len(paired) // 2)
+    if triples is not None:
+        triples = [core for triple in triples
+                   for core in (triple, tuple((-x, -y) for x, y in triple))]
+    else:
+        triples = _symmetric_triples(half, len(paired))
+    if triples is None:
+        return None
+
+    placed = {(0, 0): centre_letter}
+    left = dict(counts)
+    left[centre_letter] -= 1
+    used = set()
+    for letter, triple in zip(paired, triples):
+        for cell in triple:
+            placed[cell] = letter
+            used.add(_class(cell))
+        left[letter] -= 3
+
+    outer = [cell for cell in reversed(half) if cell not in used]
+    order = _spread({letter: units // 2 for letter, units in left.items() if units})
+    for cell, letter in zip(outer, order):
+        placed[cell] = letter
+        placed[(-cell[0], -cell[1])] = letter
+
+    return "".join(placed[(2 * column - (columns - 1), 2 * row - (rows - 1))]
+                   for row in range(rows) for column in range(columns))
+
+
+def _class(cell):
+    """Return the member of the cell's mirror pair that lies in the upper half."""
+    mirror = (-cell[0], -cell[1])
+    return cell if (cell[1], cell[0]) > (mirror[1], mirror[0]) else mirror
+
+
+def _zero_sum_triples(half, wanted, limit=200_000):
+    """Return `wanted` triples of cells, each summing to zero, or None.
+
+    No two cells of any triple or of its mirror share a mirror pair.
+    Pairs are taken from the outermost in, and each triple starts at its
+    outermost pair, so a pair passed over stays free for good. At most
+    the slack of pairs may be passed over.
+    """
+    half = half[::-1]
+    place = {cell: index for index, cell in enumerate(half)}
+    slack = len(half) - 3 * wanted
+    used = set()
+    found = []
+    steps = [0]
+
+    def extend(index, skipped):
+        if len(found) == wanted:
+            return True
+        while index < len(half) and half[index] in used:
+            index += 1
+        if index == len(half):
+            return False
+        steps[0] += 1
+        if steps[0] > limit:
+            return False
+
+        first = half[index]
+        used.add(first)
+        for second in reversed(half[index + 1:]):
+            if second in used:
+                continue
+            for sign in (1, -1):
+                total = (first[0] + sign * second[0], first[1] + sign * second[1])
+                if total == (0, 0):
+                    continue
+                third = _class(total)
+                if third in used or place.get(third, -1) <= index or place[third] >= place[second]:
+                    continue
+                used.update((second, third))
+                found.append((first, (sign * second[0], sign * second[1]), (-total[0], -total[1])))
+                if extend(index + 1, skipped):
+                    return True
+                found.pop()
+                used.difference_update((second, third))
+        used.discard(first)
+
+        return skipped < slack and extend(index + 1, skipped + 1)
+
+    return found if slack >= 0 and extend(0, 0) else None
+
+
+def _symmetric_triples(half, wanted, limit=200_000):
+    """Return `wanted` zero-sum triples whose union is symmetric, or None.
+
+    Unlike the mirrored triples, a triple need not have its mirror among
+    the others. Mirror pairs are taken from the outermost in. A pair is
+    either passed over whole, or each of its free cells starts a triple
+    whose other two cells lie further in.
+    """
+    half = half[::-1]
+    place = {}
+    for index, cell in enumerate(half):
+        place[cell] = index
+        place[(-cell[0], -cell[1])] = index
+    spare = len(half) - 3 * wanted // 2
+    used = set()
+    found = []
+    steps = [0]
+
+    def inner(index):
+        for cell in half[index + 1:]:
+            for member in (cell, (-cell[0], -cell[1])):
+                if member not in used:
+                    yield member
+
+    def start(firsts, index, skipped):
+        if not firsts:
+            return extend(index + 1, skipped)
+        first = firsts[0]
+        if len(found) == wanted:
+            return False
+        steps[0] += 1
+        if steps[0] > limit:
+            return False
+
+        used.add(first)
+        for second in list(inner(index)):
+            third = (-first[0] - second[0], -first[1] - second[1])
+            if third in used or third == second or place.get(third, -1) <= index:
+                continue
+            if (place[third], third) >= (place[second], second):
+                continue
+            used.update((second, third))
+            found.append((first, second, third))
+            if start(firsts[1:], index, skipped):
+                return True
+            found.pop()
+            used.difference_update((second, third))
+        used.discard(first)
+        return False
+
+    def extend(index, skipped):
+        if index == len(half):
+            return len(found) == wanted
+        cell = half[index]
+        free = [member for member in (cell, (-cell[0], -cell[1])) if member not in used]
+        if not free:
+            return extend(index + 1, skipped)
+        if len(free) == 2 and len(found) == wanted:
+            return extend(index + 1, skipped + 1)
+        if start(free, index, skipped):
+            return True
+        return len(free) == 2 and skipped < spare and extend(index + 1, skipped + 1)
+
+    if wanted % 2 or spare < 0:
+        return None
+    return found if extend(0, 0) else None
 
 
 # ----------------------------------------------------------------------
@@ -417,7 +603,7 @@ def _check_pattern(pattern):
 
 
 def _check_letter(letter):
-    if not isinstance(letter, str) or len(letter) != 1 or letter not in LETTERS:
+    if not isinstance(letter, str) or len(letter) != 1 or letter not in _LETTERS:
         raise PatternError(f"a unit letter is one of A to Z, not {letter!r}")
 
 
