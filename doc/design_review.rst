@@ -210,6 +210,14 @@ carry no severity grade, because the filer gave none. Each fix is written into
 the reason of its pending row, since the block design documents do not exist
 yet.
 
+The arithmetic of three cases was worked again for this table, by hand and
+without simulation. For DR-21, tones at 0.71 of the null amplitude make the
+fifth-order term half the third-order one, so the IM3 reads 6 dB low and the
+IIP3 3 dB high. For DR-24, sin(pi 0.2425) against sin(pi 0.25) is 0.21 dB.
+For DR-25, four complex bins give chi-square with 8 degrees of freedom, a
+standard deviation of 50 %, and a reading at or below 0.63 of the true noise
+power for about one seed in four.
+
 The table gives each case with its fix, its status and its pending row.
 
 .. list-table::

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
 # matched_caps.py   wiring capacitance imbalance of matched nets
 # ----------------------------------------------------------------------
-"""Prints NAME_pct = 100 |Ca - Cb| / mean(Ca, Cb) for each matched pair.
+"""Wiring capacitance imbalance of matched nets in an extracted netlist.
 
-Ca and Cb are the sums of all extracted capacitors that touch each net,
-coupling to the partner net included, read from $SIGNOFF_NETLIST.
+A net's capacitance is the sum of every capacitor that touches it, the
+coupling to its partner included.
 """
 
 import argparse

@@ -1,15 +1,7 @@
 # ----------------------------------------------------------------------
 # mos.py      nfet_01v8 and pfet_01v8 finger rows
 # ----------------------------------------------------------------------
-"""Rows of MOS fingers on one diffusion, with their own routing.
-
-A row is drawn flat into the caller's cell. Sources and drains alternate
-between the gates; each source or drain region carries a licon column, an
-li1 strip and a met1 strip. One net of regions runs down to a met1 bus
-below the row, the others run up to met2 buses above it. Gates of one net
-join a poly bar above (leaving on the left) or below (leaving on the right)
-the row, where a contact stack ends in a met1 pad.
-"""
+"""Rows of MOS fingers on one diffusion, with their own routing."""
 
 from dataclasses import dataclass, field
 
@@ -86,7 +78,6 @@ class Row:
     diff:           db.Box
     ports:          dict
     dummy_pads:     list = field(default_factory=list)     # (li box, side)
-    gate_centres:   dict = field(default_factory=dict)     # net -> [x of gate centres]
 
 
 def _gate_contact(cell, centre_x, bar):
@@ -116,6 +107,10 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
     or drain region, one more than gates. gate_sides maps each gate net to
     "up" or "down" (one net each). dummy_sides maps "left" and "right" to the
     side where that end's dummy gates are contacted.
+
+    The down net's regions run to a met1 bus below the row and each up net's
+    regions to a met2 bus above it. The up gate bar leaves on the left and the
+    down gate bar on the right, each ending in a met1 pad.
     """
     device = check_size(kind, width, length, 1)
     if len(regions) != len(gates) + 1:
@@ -212,7 +207,6 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
             side = dummy_sides[end_name]
         else:
             side = sides[net]
-            row.gate_centres.setdefault(net, []).append(left + length // 2)
         if side == UP:
             shape(cell, "poly", db.Box(left, -ENDCAP, left + length, up_bar.top))
         else:
