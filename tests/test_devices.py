@@ -2,13 +2,14 @@
 # test_devices.py   MOS rows, single devices and the diff pair
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
 import sys
 from fractions import Fraction
 
 import pytest
+
+from scripts import PYTHON, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
@@ -24,16 +25,7 @@ from redpal.place import PatternError
 from redpal.primitives import diff_pair
 from redpal.primitives.diff_pair import placement
 
-PYTHON = "/opt/eda/bin/python3"
 GRID   = tech.GRID_NM
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 guard_rings = load("guard_rings", os.path.join(ROOT, "checks", "guard_rings.py"))
 

@@ -2,24 +2,15 @@
 # test_guard_rings.py   guard-ring check on drawn GDS cases
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
-import sys
 
 import pytest
 
+from scripts import PYTHON, load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "checks", "guard_rings.py")
-PYTHON = "/opt/eda/bin/python3"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 guard_rings = load("guard_rings", SCRIPT)
 cases = load("guard_ring_cases", os.path.join(ROOT, "tests", "cases", "guard_ring_cases.py"))

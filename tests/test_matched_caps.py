@@ -2,24 +2,16 @@
 # test_matched_caps.py   wiring capacitance imbalance of matched nets
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
 
 import pytest
 
+from scripts import PYTHON, load
+
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "gallery", "benches", "matched_caps.py")
 CASE   = os.path.join(ROOT, "tests", "cases", "matched_caps_pair.spice")
-PYTHON = "/opt/eda/bin/python3"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 matched_caps = load("matched_caps", SCRIPT)
 
