@@ -299,7 +299,7 @@ def _class(cell):
     return cell if (cell[1], cell[0]) > (mirror[1], mirror[0]) else mirror
 
 
-def _zero_sum_triples(half, wanted, limit=200_000):
+def _zero_sum_triples(half, wanted, limit=SEARCH_STEPS):
     """Return `wanted` triples of cells, each summing to zero, or None.
 
     No two cells of any triple or of its mirror share a mirror pair.
@@ -350,7 +350,7 @@ def _zero_sum_triples(half, wanted, limit=200_000):
     return found if slack >= 0 and extend(0, 0) else None
 
 
-def _symmetric_triples(half, wanted, limit=200_000):
+def _symmetric_triples(half, wanted, limit=SEARCH_STEPS):
     """Return `wanted` zero-sum triples whose union is symmetric, or None.
 
     Unlike the mirrored triples, a triple need not have its mirror among

@@ -9,9 +9,8 @@ from fractions import Fraction
 
 import pytest
 
-from scripts import PYTHON, load
+from scripts import PYTHON, ROOT, load
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 

@@ -7,9 +7,8 @@ import subprocess
 
 import pytest
 
-from scripts import PYTHON, load
+from scripts import PYTHON, ROOT, load
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "checks", "guard_rings.py")
 
 guard_rings = load("guard_rings", SCRIPT)

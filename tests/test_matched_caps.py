@@ -7,9 +7,8 @@ import subprocess
 
 import pytest
 
-from scripts import PYTHON, load
+from scripts import PYTHON, ROOT, load
 
-ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "gallery", "benches", "matched_caps.py")
 CASE   = os.path.join(ROOT, "tests", "cases", "matched_caps_pair.spice")
 
