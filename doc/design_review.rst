@@ -13,7 +13,9 @@ This document keeps the project's design-review table that REDPAL
 Architecture asks for in section 9. It lists each finding of Design Review
 of the Architecture (sections 2 and 3) with its failing case, its severity,
 the fix in the plan and the test or run that covers it. Section 3 below adds
-the cases of the second review of the plan.
+the cases of a later review of the plan (section 4 of that document), and
+section 4 the findings of the review of the study and library issues
+(section 5 of that document).
 
 A part that is not built yet is named by its row in ``signoff/pending``, the
 list of open items that CI prints (REDPAL Architecture, section 9).
@@ -26,7 +28,8 @@ list of open items that CI prints (REDPAL Architecture, section 9).
 
 Severity takes the four grades of Design Review of the Architecture,
 section 2, which are blocks release, breaks a row, costs a redesign and
-minor.
+minor. DR-29 of section 4 below carries the grade its review gave, breaks
+an acceptance item.
 
 2.2 Findings
 ------------
@@ -201,14 +204,15 @@ Architecture and what covers it in this tree.
      - Not built yet. Pending rows ``mixer:spec:gain``, ``mixer:spec:iip3``
        and ``mixer:spec:bw``.
 
-3. Second review cases DR-20 to DR-25
-=====================================
+3. Later review cases DR-20 to DR-25
+====================================
 
-A person filed these six cases from reading the plan. No simulation was run
-for them, so each stands as a claim that its bench or run must settle. They
-carry no severity grade, because the filer gave none. Each fix is written into
-the reason of its pending row, since the block design documents do not exist
-yet.
+These six cases came from a later review of the plan and the
+specification, in which no simulation was run. So each stands as a claim
+that its bench or run must settle. Design Review of the Architecture,
+section 4, grades their severity, and the table below gives the same
+grades. Each fix is written into the reason of its pending row, since the
+block design documents do not exist yet.
 
 The arithmetic of three cases was worked again for this table, by hand and
 without simulation. For DR-21, tones at 0.71 of the null amplitude make the
@@ -218,14 +222,16 @@ For DR-25, four complex bins give chi-square with 8 degrees of freedom, a
 standard deviation of 50 %, and a reading at or below 0.63 of the true noise
 power for about one seed in four.
 
-The table gives each case with its fix, its status and its pending row.
+The table gives each case with its severity, its fix, its status and its
+pending row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 36 30 10 18
+   :widths: 6 32 10 26 10 16
 
    * - Id
      - Case
+     - Severity
      - Fix
      - Status
      - Pending row
@@ -234,6 +240,7 @@ The table gives each case with its fix, its status and its pending row.
        is off. Cc blocks DC and Rf sets the input common mode from the
        outputs, so the OTA can stay dead. Every bench starts from the
        simulator's operating point and cannot show it.
+     - blocks release
      - A start-up bench at every corner ramps VDD and iref in both orders, and
        once starts with the TIA inputs and outputs at VDD. The TIA must
        recover, with a start-up device if needed.
@@ -243,14 +250,16 @@ The table gives each case with its fix, its status and its pending row.
      - IIP3 is taken at one unstated tone level. With gm'' cancellation the
        fifth-order term can make a partial IM3 null, so the IM3 reads 6 dB
        low at that level.
-     - The bench states its tone power and repeats 6 dB lower at every
-       corner, outside CI if the budget requires. The lower IIP3 is judged,
-       and the post script's test gains an a5 term.
+     - breaks a row
+     - The bench states its tone power, -25 dBm, and repeats at -37 dBm
+       (DR-26), at the other corners outside CI if the budget requires. The
+       lower IIP3 is judged, and the post script's test gains an a5 term.
      - not built yet
      - ``plan:mixer:bench:iip3_low_tone``
    * - DR-22
      - The I/Q order is never defined. The gate orders I+, Q+, I-, Q- and
        I+, Q-, I-, Q+ mirror the spectrum.
+     - breaks a row
      - The pin table states which IF output leads for RF above LO, and the
        gate order. The ``supply`` bench checks the order, and the whole-top
        run checks the sign of the I/Q phase.
@@ -259,6 +268,7 @@ The table gives each case with its fix, its status and its pending row.
    * - DR-23
      - The whole mixer can miss gain or IIP3 and still be accepted. A core at
        18.1 dB and a top at 17.7 dB pass the 0.5 dB comparison.
+     - breaks a row
      - The comparison stays, and the whole top's gain and IIP3 are also held
        to the limits at all three corners, outside CI.
      - not built yet
@@ -267,6 +277,7 @@ The table gives each case with its fix, its status and its pending row.
      - The I/Q imbalance bench runs the nominal netlist with ideal equal
        pulses and leaves out the main causes. An on-time of 2.425 ns against
        2.5 ns in a 10 ns period already gives 0.2 dB.
+     - breaks a row
      - The LO envelope gets a limit on the I-to-Q on-time difference, checked
        with mismatch and applied in ``conv``, and ``iq_imbalance`` is judged
        over mismatch samples.
@@ -276,8 +287,75 @@ The table gives each case with its fix, its status and its pending row.
      - The noise row can pass a 16 dB mixer. A 100 us window over 40 kHz
        holds about four bins, with a standard deviation near 50 %, and a
        lucky fixed seed then passes every run.
+     - breaks a row
      - The bench prints ``nf_db`` as the upper 95 % confidence limit, with a
        window chosen so that a compliant design can pass. The longer run is
        held to 14 dB too.
      - not built yet
      - ``plan:mixer:stretch:nf``
+
+4. Study and library review findings DR-26 to DR-30
+===================================================
+
+These five findings came from the review of the mixer study and library
+issues, Design Review of the Architecture, section 5. That reviewer worked
+two cases with a small numeric script and probed ``signoff`` on a toy
+project. Nothing here was run again for this table.
+
+The table gives each finding with its severity, its fix, its status and its
+pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 10 16
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Status
+     - Pending row
+   * - DR-26
+     - Two tone levels 6 dB apart can both sit near an IM3 null of an
+       opposing fifth-order term. With an a3 alone worth +1 dBm, -25 and -31
+       dBm read +3.22 and +3.23 dBm and both pass, while -37 dBm reads
+       +1.46 dBm.
+     - breaks a row
+     - The second level is -37 dBm, 12 dB below the first, where the worst
+       optimism is 0.5 dB. The post script's test puts the null between the
+       levels.
+     - not built yet
+     - ``plan:mixer:bench:iip3_low_tone`` and ``plan:mixer:check:iip3_post``
+   * - DR-27
+     - A second IIP3 fault entry on ``spec:iip3`` reruns three corners at two
+       levels, about 33 CPU minutes, and catches nothing that the tt
+       guarantee row does not.
+     - blocks release
+     - One entry on ``spec:iip3_guarantee_tt``, with its closing figure
+       recorded.
+     - not built yet
+     - ``plan:mixer:fault:aux_half_width``
+   * - DR-28
+     - Forcing both Gm outputs opens the CMFB loop, so the fit is taken at a
+       bias the block never has, about 150 uA off on a 250 uA branch for a
+       50 mV control offset.
+     - costs a redesign
+     - The study forces only the differential output, keeps the CMFB closed
+       and requires the NMOS and PMOS branch currents to agree within 1 %.
+     - not built yet
+     - ``plan:mixer:study:gm_stage``
+   * - DR-29
+     - A centroid check that reads the generator's record cannot see a unit
+       wired to the wrong bit, since the record stays unchanged.
+     - breaks an acceptance item
+     - Bits are found from the drawn wiring by connectivity extraction and
+       compared with the record, and the DAC fault is planted in the wiring.
+     - not built yet
+     - ``plan:dac:check:centroids`` and ``plan:dac:faults:msb_out_of_centroid``
+   * - DR-30
+     - Odd unit counts have no centroid in one row or two. One unit per side
+       has none in any grid, and a 1:1:2 mirror fails the same way.
+     - costs a redesign
+     - An odd count is drawn as twice as many half-width units.
+     - not built yet
+     - ``plan:library:odd_units``

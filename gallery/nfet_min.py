@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
 # nfet_min.py   nfet_01v8 W=420 nm, L=150 nm, 1 finger
 # ----------------------------------------------------------------------
-from common import top_cell, write
+from common import write
 
 from redpal import views
 from redpal.devices import nfet_01v8
 
 layout = views.new_layout()
 device, ports = nfet_01v8(layout, width=420, length=150, fingers=1, dummies=0)
-write(top_cell(layout, "nfet_min", device, ports))
+write(views.top_cell(layout, "nfet_min", device, ports))

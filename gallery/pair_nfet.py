@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
 # pair_nfet.py   common-centroid NMOS pair inside a block ring
 # ----------------------------------------------------------------------
-from common import top_cell, write
+from common import write
 
 from redpal import views
 from redpal.primitives import diff_pair
 
 layout = views.new_layout()
 pair, ports = diff_pair(layout, "nfet_01v8", width=2000, length=500, units=2, dummies=1)
-write(top_cell(layout, "pair_nfet", pair, ports, block_ring="p"))
+write(views.top_cell(layout, "pair_nfet", pair, ports, ring="p"))

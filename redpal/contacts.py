@@ -74,15 +74,20 @@ class ContactError(ValueError):
 
 
 def snap_down(value):
+    """Round a coordinate (nm) down to the 5 nm grid."""
     return (value // GRID) * GRID
 
 
 def snap_up(value):
+    """Round a coordinate (nm) up to the 5 nm grid."""
     return -((-value) // GRID) * GRID
 
 
 def shape(cell, name, box):
-    """Insert a box on a named layer of the cell's layout."""
+    """Insert a box on a named layer ("met1" or a kit "name.purpose") of the cell.
+
+    Returns the box. Raises TechError for a layer the kit lacks.
+    """
     layout = cell.layout()
     index = layout.layer(*tech.layer(name))
     cell.shapes(index).insert(box)
@@ -110,8 +115,13 @@ def _positions(low, high, size, space):
 def cut_array(cell, kind, box, direction="y"):
     """Fill the area where box is the lower shape with cuts of one kind.
 
-    The lower shape's end enclosure is kept along direction ("x" or "y");
-    the other direction keeps the all-sides value. Returns the cut boxes.
+    cell: the cell to draw in
+    kind: a key of CUTS, such as "licon_diff", "mcon" or "via"
+    box: the lower shape (nm)
+    direction: "x" or "y", along which the lower shape's end enclosure is
+        kept; the other direction keeps the all-sides value
+
+    Returns the cut boxes. Raises ContactError when no cut fits.
     """
     cut = CUTS[kind]
     end_x = cut.below_end if direction == "x" else cut.below_all
@@ -128,7 +138,7 @@ def cut_array(cell, kind, box, direction="y"):
 
 
 def cover(cuts, enclosure_x, enclosure_y):
-    """Box around a list of cut boxes with the given enclosures."""
+    """Box around a list of cut boxes with enclosures in x and y (nm)."""
     region = db.Box()
     for box in cuts:
         region += box
@@ -137,7 +147,10 @@ def cover(cuts, enclosure_x, enclosure_y):
 
 
 def grow_to_area(box, metal, direction="y"):
-    """Stretch a box along direction until it meets the metal's minimum area."""
+    """Stretch a box along direction ("x" or "y") until it meets the metal's minimum area.
+
+    metal: "li1" or "met1" to "met4"
+    """
     area = MIN_AREA[metal]
     if box.width() * box.height() >= area:
         return box
@@ -158,8 +171,14 @@ def grow_to_area(box, metal, direction="y"):
 def via_stack(cell, centre, bottom, top, columns=1, rows=1):
     """Draw cuts and landing pads from routing layer bottom to top.
 
+    cell: the cell to draw in
+    centre: (x, y) of the stack (nm)
+    bottom, top: routing layers from "li1" to "met4", bottom the lower
+    columns, rows: cuts of each via array
+
     Every pad is a square (or rectangle for arrays) meeting its layer's
-    width, enclosure and area rules. Returns {layer: pad box}.
+    width, enclosure and area rules. Returns {layer: pad box}. Raises
+    ContactError for an unknown layer or a bottom that is not below top.
     """
     if bottom not in ROUTING or top not in ROUTING:
         raise ContactError(f"via stack between unknown layers {bottom} and {top}")

@@ -23,7 +23,10 @@ class RingError(ValueError):
 
 
 def side_boxes(outer, width):
-    """Four bars of a closed ring: bottom, top, left, right."""
+    """The four bars of a closed ring of the given width (nm) whose outer edge is outer.
+
+    Bars come in the order bottom, top, left, right.
+    """
     return [
         db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
         db.Box(outer.left, outer.top - width, outer.right, outer.top),
@@ -33,6 +36,7 @@ def side_boxes(outer, width):
 
 
 def ring_region(outer, width):
+    """A closed ring of the given width (nm) inside outer, as one region."""
     return db.Region(outer) - db.Region(outer.enlarged(-width, -width))
 
 
@@ -42,11 +46,15 @@ def ring_region(outer, width):
 
 
 def draw_ring(cell, inner, kind):
-    """Draw a closed tap ring whose inside edge is the box inner.
+    """Draw a closed tap ring whose inside edge is the box inner (nm).
 
-    kind "p" is a p+ tap ring in the substrate; kind "n" is an n+ tap ring
-    with an n-well that covers the ring and all it encloses. Returns the
-    outer box of the tap and the met1 bars.
+    cell: the cell to draw in
+    inner: the ring's inside edge
+    kind: "p" for a p+ tap ring in the substrate, "n" for an n+ tap ring
+        with an n-well that covers the ring and all it encloses
+
+    Returns the outer box of the tap and the met1 bars. Raises RingError,
+    before anything is drawn, for an unknown kind or an empty inside.
     """
     if kind not in KINDS:
         raise RingError(f"ring kind '{kind}' is neither 'p' nor 'n'")
@@ -88,7 +96,7 @@ def _contacts(cell, bars):
 
 
 def around(box, clearance):
-    """Inside edge of a ring that keeps clearance from everything in box."""
+    """Inside edge of a ring that keeps clearance (nm) from everything in box, on the grid."""
     grown = box.enlarged(clearance, clearance)
     return db.Box(grown.left - grown.left % 5, grown.bottom - grown.bottom % 5,
                   snap_up(grown.right), snap_up(grown.top))
@@ -104,9 +112,16 @@ CLEARANCE = 400     # drawn shapes to the ring's inside edge
 def ring_around(cell, kind, dummy_pads=(), body="b"):
     """Close a ring around all that the cell holds and tie dummy pads to it.
 
-    dummy_pads are li1 boxes with the side ("up" or "down") where an li1
-    strap runs straight to the ring. Returns the body Port on met1.
+    cell: the primitive's cell
+    kind: "p" or "n", as for draw_ring
+    dummy_pads: li1 boxes with the side ("up" or "down") where an li1
+        strap runs straight to the ring
+    body: the net name of the returned port
+
+    Returns the body Port on the ring's bottom met1 bar. Raises RingError
+    for an unknown kind.
     """
+    # Imported here, since redpal.views draws block rings with this module
     from redpal.views import Port
 
     inner = around(cell.bbox(), CLEARANCE)

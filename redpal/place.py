@@ -40,40 +40,47 @@ class Pattern:
 
     def __init__(self, rows):
         if not isinstance(rows, (list, tuple)):
-            raise PatternError(f"pattern rows must be a list of strings, not {type(rows).__name__}")
+            raise PatternError(f"pattern {rows!r} must be a list of row strings, not {type(rows).__name__}")
+        shown = _quote(rows)
         if not rows:
-            raise PatternError("pattern has no rows")
+            raise PatternError("pattern [] has no rows")
 
         for index, row in enumerate(rows):
             if not isinstance(row, str):
-                raise PatternError(f"pattern row {index} is {type(row).__name__}, not a string")
+                raise PatternError(f"pattern {shown}: row {index} is {type(row).__name__}, not a string")
             if not row:
-                raise PatternError(f"pattern row {index} is empty")
+                raise PatternError(f"pattern {shown}: row {index} is empty")
             stray = sorted(set(row) - _LETTERS)
             if stray:
-                raise PatternError(f"pattern row {index} '{row}' holds {stray}; only A to Z are allowed")
+                raise PatternError(f"pattern {shown}: row {index} '{row}' holds {stray}; only A to Z are allowed")
 
         widths = sorted({len(row) for row in rows})
         if len(widths) > 1:
-            raise PatternError(f"pattern rows differ in length {widths}")
+            raise PatternError(f"pattern {shown}: rows differ in length {widths}")
 
         self.rows = tuple(rows)
         self.columns = widths[0]
         self.row_count = len(rows)
         if not self.letters():
-            raise PatternError(f"pattern '{self}' holds dummies only")
+            raise PatternError(f"pattern {shown} holds dummies only")
 
     @classmethod
     def parse(cls, text):
-        """Read rows joined by "/", as in "DABBAD/DBAABD"."""
+        """Read rows joined by "/", as in "DABBAD/DBAABD".
+
+        Raises PatternError, quoting the text, for anything but a string of
+        equal rows of A to Z that holds at least one device letter.
+        """
         if not isinstance(text, str):
             raise PatternError(f"pattern text must be a string, not {type(text).__name__}")
         return cls(text.split("/"))
 
     def letters(self):
+        """The device letters, dummies left out, in order."""
         return sorted(set("".join(self.rows)) - {DUMMY})
 
     def counts(self):
+        """Units of each device letter."""
         text = "".join(self.rows)
         return {letter: text.count(letter) for letter in self.letters()}
 
@@ -105,7 +112,15 @@ class Pattern:
 
 
 def centroid(pattern, letter, pitch_x, pitch_y):
-    """Return the exact centre of the letter's unit centres in nm."""
+    """Return the exact centre (x, y) of the letter's unit centres as Fractions of nm.
+
+    pattern: a Pattern
+    letter: the device letter
+    pitch_x, pitch_y: unit pitches (nm), positive integers
+
+    Raises PatternError for a bad pattern, letter or pitch, and for a
+    letter that does not occur in the pattern.
+    """
     _check_pattern(pattern)
     _check_pitches(pitch_x, pitch_y)
     places = pattern.positions(letter)
@@ -127,10 +142,14 @@ def _grid_centre(pattern, pitch_x, pitch_y):
 
 
 def check_common_centroid(pattern, pitch_x, pitch_y):
-    """Return the pattern centre in integer nm, or raise PatternError.
+    """Return the pattern centre (x, y) in integer nm, or raise PatternError.
+
+    pattern: a Pattern
+    pitch_x, pitch_y: unit pitches (nm), positive integers
 
     Every device letter's centroid must equal the centre exactly, and the
-    centre must fall on an integer nm.
+    centre must fall on an integer nm. The error quotes the pattern and
+    each letter that is off centre.
     """
     centre = _grid_centre(pattern, pitch_x, pitch_y)
     if any(value.denominator != 1 for value in centre):
@@ -156,7 +175,14 @@ def check_common_centroid(pattern, pitch_x, pitch_y):
 
 
 def common_centroid_row(counts, dummies=1):
-    """Return one common-centroid row with `dummies` dummies at each end."""
+    """Return one common-centroid row with `dummies` dummies at each end.
+
+    counts: device letter to units, such as {"A": 4, "B": 4}
+    dummies: dummy units at each end
+
+    Raises PatternError for a bad count and for counts with no placement
+    in one row, such as two odd counts.
+    """
     counts = _check_counts(counts)
     _check_whole(dummies, "dummies", least=0)
 
@@ -166,7 +192,15 @@ def common_centroid_row(counts, dummies=1):
 
 
 def common_centroid_grid(counts, rows, dummies=1):
-    """Return a common-centroid grid of `rows` rows inside a dummy ring."""
+    """Return a common-centroid grid of `rows` rows inside a dummy ring.
+
+    counts: device letter to units
+    rows: rows of device units, which they must fill evenly
+    dummies: width of the dummy ring in units
+
+    Raises PatternError for a bad count, counts that do not fill the rows,
+    counts with no placement, and a search too large to decide.
+    """
     counts = _check_counts(counts)
     _check_whole(rows, "rows", least=1)
     _check_whole(dummies, "dummies", least=0)
@@ -185,7 +219,13 @@ def common_centroid_grid(counts, rows, dummies=1):
 
 
 def interdigitated_row(counts, dummies=1):
-    """Return the units spread evenly along one row, with no centroid promise."""
+    """Return the units spread evenly along one row, with no centroid promise.
+
+    counts: device letter to units
+    dummies: dummy units at each end
+
+    Raises PatternError for a bad count.
+    """
     counts = _check_counts(counts)
     _check_whole(dummies, "dummies", least=0)
 
@@ -565,10 +605,12 @@ class Placement:
         return found
 
     def centre(self, letter):
+        """The exact centroid of a letter's units in nm, origin included."""
         x, y = centroid(self.pattern, letter, self.pitch_x, self.pitch_y)
         return x + self.origin[0], y + self.origin[1]
 
     def as_dict(self):
+        """The record as plain values, for a report."""
         return {
             "pattern": str(self.pattern),
             "pitch_x": self.pitch_x,
@@ -617,6 +659,11 @@ def _check_counts(counts):
             raise PatternError(f"{DUMMY} is the dummy letter and cannot name a device")
         _check_whole(units, f"count of {letter}", least=1)
     return {letter: counts[letter] for letter in sorted(counts)}
+
+
+def _quote(rows):
+    """A pattern's rows as they would be written, for error messages."""
+    return "'" + "/".join(str(row) for row in rows) + "'"
 
 
 def _show(counts):

@@ -31,7 +31,12 @@ GRID_NM = 5
 
 
 def kit_root(environ=None):
-    """Return the kit folder under PDK_ROOT, or raise naming what is missing."""
+    """Return the sky130A folder under PDK_ROOT.
+
+    environ: the environment to read, default os.environ
+
+    Raises TechError naming PDK_ROOT when it is unset or holds no sky130A.
+    """
     environ = os.environ if environ is None else environ
     pdk_root = environ.get("PDK_ROOT", "")
     if not pdk_root:
@@ -43,7 +48,10 @@ def kit_root(environ=None):
 
 
 def kit_file(*parts, environ=None):
-    """Return the path of a file under the kit, or raise naming it."""
+    """Return the path of a file under the kit, from its path parts.
+
+    Raises TechError naming the file when it is missing.
+    """
     path = os.path.join(kit_root(environ), *parts)
     if not os.path.isfile(path):
         raise TechError(f"kit file missing: {path}")
@@ -58,11 +66,17 @@ _ENTRY = re.compile(r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+
 
 
 def read_layers(path):
-    """Parse a .lyp file into {"name.purpose": (layer, datatype)}."""
+    """Parse a KLayout .lyp file into {"name.purpose": (layer, datatype)}.
+
+    Raises TechError naming the file when it cannot be read, is not UTF-8
+    text or holds no "name.purpose - L/D" entry.
+    """
     try:
         text = open(path, encoding="utf-8").read()
     except OSError as error:
         raise TechError(f"cannot read layer file {path}: {error}") from error
+    except UnicodeDecodeError as error:
+        raise TechError(f"layer file {path} is not UTF-8 text: {error}") from error
     layers = {}
     for name, purpose, layer, datatype in _ENTRY.findall(text):
         layers.setdefault(f"{name}.{purpose}", (int(layer), int(datatype)))
@@ -72,7 +86,10 @@ def read_layers(path):
 
 
 def load(environ=None):
-    """Read the kit's layer map."""
+    """Read the kit's layer map from sky130A.lyp under PDK_ROOT.
+
+    Raises TechError naming the variable or file that is missing or bad.
+    """
     return read_layers(kit_file(TECH_FOLDER, LAYER_FILE, environ=environ))
 
 
@@ -106,7 +123,10 @@ LABEL = {name: f"{name}.label" for name in ("li1", "met1", "met2", "met3", "met4
 
 
 def layer(name):
-    """Return (layer, datatype) for a short name or a kit "name.purpose"."""
+    """Return (layer, datatype) for a short name such as "met1" or a kit "name.purpose".
+
+    Raises TechError for a name the kit's map does not hold.
+    """
     key = DRAWN.get(name, name)
     if key not in LAYERS:
         raise TechError(f"unknown layer '{name}'; the kit's map has no {key}")
@@ -114,8 +134,10 @@ def layer(name):
 
 
 def pin_layer(metal):
+    """Return (layer, datatype) of a routing metal's pin purpose."""
     return layer(PIN[metal])
 
 
 def label_layer(metal):
+    """Return (layer, datatype) of a routing metal's label purpose."""
     return layer(LABEL[metal])

@@ -17,12 +17,13 @@ if ROOT not in sys.path:
 import klayout.db as db
 
 from redpal import place, tech, views
+from redpal.cells import CellError
 from redpal.contacts import ContactError
 from redpal.devices import DeviceError, nfet_01v8, pfet_01v8
 from redpal.devices.mos import mos
 from redpal.place import PatternError
 from redpal.primitives import diff_pair
-from redpal.primitives.diff_pair import placement
+from redpal.primitives import placement
 
 GRID   = tech.GRID_NM
 
@@ -289,7 +290,7 @@ def test_pair_negative_dummies_are_refused():
 def test_placement_of_foreign_cell_is_refused():
     layout = views.new_layout()
     cell, _ = nfet_01v8(layout, 420, 150)
-    with pytest.raises(DeviceError):
+    with pytest.raises(CellError, match=cell.name):
         placement(layout, cell)
 
 

@@ -7,7 +7,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from redpal import cells
 from redpal.contacts import CUTS, cover, cut_array, grow_to_area, shape
+from redpal.guard_ring import ring_around
 from redpal.rules import rule
 from redpal.views import Port
 
@@ -34,12 +36,22 @@ class DeviceError(ValueError):
 
 
 def check_size(kind, width, length, fingers):
-    """Refuse a device before anything is drawn."""
+    """Return the Kind of a device, or refuse it before anything is drawn.
+
+    kind: "nfet_01v8" or "pfet_01v8"
+    width: of one finger (nm)
+    length: of the gate (nm)
+    fingers: count of gate fingers
+
+    Raises DeviceError for an unknown kind, a size that is not an integer,
+    below the kit's minimum or off the 5 nm grid, and fewer than 1 finger.
+    """
     if kind not in KINDS:
         raise DeviceError(f"unknown device kind '{kind}'; known kinds are {', '.join(KINDS)}")
     for name, value in (("width", width), ("length", length), ("fingers", fingers)):
         if isinstance(value, bool) or not isinstance(value, int):
             raise DeviceError(f"{name} must be an integer (nm for sizes), got {value!r}")
+
     if width < rule("diff/tap.2"):
         raise DeviceError(f"width {width} nm is below the kit's minimum {rule('diff/tap.2')} nm (diff/tap.2)")
     if length < rule("poly.1a"):
@@ -47,6 +59,7 @@ def check_size(kind, width, length, fingers):
     for name, value in (("width", width), ("length", length)):
         if value % 5:
             raise DeviceError(f"{name} {value} nm is off the 5 nm grid")
+
     if fingers < 1:
         raise DeviceError(f"fingers must be at least 1, got {fingers}")
     return KINDS[kind]
@@ -102,15 +115,26 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
              dummy_sides=None):
     """Draw one row of fingers into cell, origin at the diffusion's lower left.
 
-    gates holds the gate net of each finger, None for a dummy finger; dummy
-    fingers stand only at the row ends. regions holds the net of each source
-    or drain region, one more than gates. gate_sides maps each gate net to
-    "up" or "down" (one net each). dummy_sides maps "left" and "right" to the
-    side where that end's dummy gates are contacted.
+    kind: "nfet_01v8" or "pfet_01v8"
+    width: of each finger (nm)
+    length: of each gate (nm)
+    gates: the gate net of each finger, None for a dummy finger
+    regions: the net of each source or drain region, one more than gates
+    gate_sides: each gate net to "up" or "down", one net per side
+    up_nets: nets whose regions run to a met2 bus above the row, lowest first
+    down_net: the net whose regions run to a met1 bus below the row
+    dummy_sides: "left" and "right" to the side where that end's dummy
+        gates are contacted (default "down")
 
-    The down net's regions run to a met1 bus below the row and each up net's
-    regions to a met2 bus above it. The up gate bar leaves on the left and the
-    down gate bar on the right, each ending in a met1 pad.
+    The up gate bar leaves on the left and the down gate bar on the right,
+    each ending in a met1 pad. Returns a Row whose ports are the buses and
+    gate pads, named by net, and whose dummy_pads are li1 boxes for the
+    caller to tie.
+
+    Raises DeviceError for a bad size, a region count that does not match
+    the gates, a dummy finger inside the row, a gate net without a side or
+    two nets on one side, a dummy end contacted on its gate bar's side, and
+    a region net that is neither the down net nor an up net.
     """
     device = check_size(kind, width, length, 1)
     if len(regions) != len(gates) + 1:
@@ -128,6 +152,7 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
     for side in (UP, DOWN):
         if sum(1 for value in sides.values() if value == side) > 1:
             raise DeviceError(f"only one gate net may leave {side}: {sides}")
+
     dummy_sides = dict(dummy_sides or {})
     for end_name in ("left", "right"):
         dummy_sides.setdefault(end_name, DOWN)
@@ -137,11 +162,13 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
         raise DeviceError("left dummies cannot be contacted up: the up gate bar leaves on the left")
     if last < len(gates) - 1 and DOWN in sides.values() and dummy_sides["right"] == DOWN:
         raise DeviceError("right dummies cannot be contacted down: the down gate bar leaves on the right")
+
     known = set(up_nets) | {down_net}
     for net in regions:
         if net not in known:
             raise DeviceError(f"region net '{net}' is neither the down net nor an up net")
 
+    # row outline
     pitch = length + REGION
     end = len(regions) * REGION + len(gates) * length
     row = Row(diff=db.Box(0, 0, end, width), ports={})
@@ -258,43 +285,72 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
 def mos(layout, kind, width, length, fingers=1, dummies=0):
     """One device of any legal size with optional dummy fingers, in its ring.
 
-    Returns (cell, ports) with ports d, g, s and b. Dummy gates are tied to
-    the body and share the neighbouring region's net, so each is shorted.
-    """
-    from redpal.guard_ring import ring_around
+    layout: the klayout.db.Layout to draw into
+    kind: "nfet_01v8" or "pfet_01v8"
+    width: of one finger (nm)
+    length: of the gate (nm)
+    fingers: count of working gate fingers
+    dummies: dummy fingers at each end, gates tied to the body
 
+    Ports: d (met2 bus), g (met1 pad), s (met1 bus) and b (met1 ring bar).
+    Each dummy shares its neighbouring region's net, so it is shorted. The
+    same parameters drawn twice in one layout give the same cell.
+
+    Raises DeviceError for a bad kind, size, finger or dummy count, and
+    CellError when the layout holds a cell of the same name that redpal did
+    not draw in it. Nothing is drawn when it raises.
+    """
     device = check_size(kind, width, length, fingers)
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise DeviceError(f"dummies must be a whole number of fingers per end, got {dummies!r}")
     name = f"{kind}_w{width}_l{length}_f{fingers}_d{dummies}"
-    cached = layout.cell(name)
-    if cached is not None:
-        return cached, _PORTS[(id(layout), name)]
+    found = cells.cached(layout, name)
+    if found is not None:
+        return found
 
     core = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
     regions = [core[0]] * dummies + core + [core[-1]] * dummies
     gates = [None] * dummies + ["g"] * fingers + [None] * dummies
 
-    cell = layout.create_cell(name)
-    try:
+    def draw(cell):
         row = draw_row(cell, kind, width, length, gates, regions, {"g": UP}, ["d"], "s",
                        {"left": DOWN, "right": DOWN})
         ports = dict(row.ports)
         ports["b"] = ring_around(cell, device.ring, row.dummy_pads)
-    except Exception:
-        layout.delete_cell(cell.cell_index())
-        raise
-    _PORTS[(id(layout), name)] = ports
-    return cell, ports
+        return ports, None
 
-
-# ports of cells drawn so far, by layout and cell name
-_PORTS = {}
+    return cells.create(layout, name, draw)
 
 
 def nfet_01v8(layout, width, length, fingers=1, dummies=0):
+    """An nfet_01v8 in its p+ tap ring.
+
+    layout: the klayout.db.Layout to draw into
+    width: of one finger (nm), at least 420
+    length: of the gate (nm), at least 150
+    fingers: count of working gate fingers
+    dummies: dummy fingers at each end, gates tied to the body
+
+    Ports: d, g, s and b, as mos() gives them. Returns (cell, ports).
+
+    Raises DeviceError for a bad size or count and CellError for a taken
+    cell name, as mos() does.
+    """
     return mos(layout, "nfet_01v8", width, length, fingers, dummies)
 
 
 def pfet_01v8(layout, width, length, fingers=1, dummies=0):
+    """A pfet_01v8 in its n+ tap ring and n-well.
+
+    layout: the klayout.db.Layout to draw into
+    width: of one finger (nm), at least 420
+    length: of the gate (nm), at least 150
+    fingers: count of working gate fingers
+    dummies: dummy fingers at each end, gates tied to the body
+
+    Ports: d, g, s and b, as mos() gives them. Returns (cell, ports).
+
+    Raises DeviceError for a bad size or count and CellError for a taken
+    cell name, as mos() does.
+    """
     return mos(layout, "pfet_01v8", width, length, fingers, dummies)

@@ -1,4 +1,4 @@
 # ----------------------------------------------------------------------
 # primitives  matched devices and arrays for analog blocks
 # ----------------------------------------------------------------------
-from redpal.primitives.diff_pair import diff_pair  # noqa: F401
+from redpal.primitives.pair import diff_pair, placement  # noqa: F401

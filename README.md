@@ -1,10 +1,13 @@
 # REDPAL
 
 REDPAL is a Python library of SKY130 analog layout primitives drawn with
-`klayout.db`, and the blocks that prove it. The plan is REDPAL Architecture.
-This release holds the library core and the primitive gallery. The FM I/Q
-passive mixer and the 6-bit DCOC current DAC are configured for sign-off but
-not drawn yet, and every part still missing stands in `signoff/pending`.
+`klayout.db`, and the blocks that prove it. The library draws every device
+from the kit's own layer map and design rules, and each drawn cell is judged
+by the machine's `signoff` command. Two blocks will be built with it, an FM
+I/Q passive mixer for 76 to 108 MHz and a 6-bit current DAC that corrects
+the mixer's DC offset. This release holds the library core and the
+primitive gallery. The two blocks are configured for sign-off but not drawn
+yet, and every part still missing stands in `signoff/pending`.
 
 ## 1. Commands
 
@@ -75,7 +78,66 @@ area and the wiring capacitance imbalance of each pair's drains and gates.
 The planted fault `drop_pair_ring` removes the pair's own ring and must be
 caught by `checks/guard_rings.py`.
 
-## 5. Library
+## 5. Using the library
+
+A layout script imports `redpal`, draws primitives into one layout, places
+them in a top cell and writes the GDS. The example below draws an nfet and a
+PMOS pair side by side, each in its own guard ring, closes a block ring
+around both, and labels every port. A test runs it as written.
+
+```python
+import redpal
+
+layout = redpal.new_layout()
+top = layout.create_cell("amplifier")
+
+# one nfet and one PMOS pair, each drawn in its own ring
+nfet, nfet_ports = redpal.nfet_01v8(layout, width=1000, length=150, fingers=4, dummies=1)
+pair, pair_ports = redpal.diff_pair(layout, "pfet_01v8", width=2000, length=500, units=2)
+
+# place them side by side, with prefixed net names
+ports = {}
+ports.update(redpal.insert(top, nfet, nfet_ports, prefix="m1_"))
+ports.update(redpal.insert(top, pair, pair_ports, origin=(nfet.bbox().right + 2000, 0),
+                           prefix="pair_"))
+
+# outer ring, pins and labels, GDS
+redpal.block_ring(top, "p")
+redpal.add_pins(top, ports)
+redpal.write_gds(top, "amplifier.gds")
+```
+
+Every size is an integer in nm on the kit's 5 nm grid. `width` is the width
+of one finger, so an nfet of four 1 um fingers has a total width of 4 um.
+`length` is the gate length. `units` counts the units of each pair device,
+where a unit is two fingers around one drain, and `dummies` counts the
+dummy fingers or units at each end. A pair can be given a `pattern` such as
+`"DABBAD"` in place of `units` and `dummies`.
+
+Each generator returns the cell and a dictionary of ports. A port holds its
+net name, its metal and its box in the cell's own coordinates. `insert`
+moves the ports with the instance and puts its `prefix` before every name,
+and its `nets` argument gives chosen ports a whole name such as `vss`. The
+table lists the ports of each generator.
+
+| Generator | Ports |
+|---|---|
+| `nfet_01v8`, `pfet_01v8` | `d` drain bus on met2, `g` gate pad on met1, `s` source bus on met1, `b` ring bar on met1 |
+| `diff_pair` | `da`, `db` drain buses on met2, `ga`, `gb` gate pads on met1, `s` shared source bus on met1, `b` ring bar on met1 |
+| `block_ring` | one port, the ring's bottom bar on met1 |
+
+A generator draws a cell once per layout and parameter set, and a second
+call returns the same cell. A bad input raises a `ValueError` subclass
+that quotes the value, and nothing is drawn. A layout that already holds a
+cell of the generator's name that `redpal` did not draw in it, for example
+one read from GDS, raises `CellError` naming the cell.
+
+The library reads `PDK_ROOT` at import and raises `TechError` naming the
+variable when it is unset. The Makefile sets it to `/opt/pdk` when it is
+unset. The Makefile and `.ci/run` run Python as `$PYTHON_EXE`, or
+`python3` when that is unset.
+
+## 6. Library
 
 The table lists the modules of the `redpal` package.
 
@@ -87,24 +149,21 @@ The table lists the modules of the `redpal` package.
 | `redpal.devices` | `nfet_01v8` and `pfet_01v8` of any legal W, L and finger count, with dummy fingers |
 | `redpal.guard_ring` | closed p+ and n+ tap rings, strapped in li1 and met1 |
 | `redpal.place` | letter patterns, exact common centroids, placement records |
-| `redpal.primitives` | `diff_pair` |
-| `redpal.views` | ports, pin shapes, labels and GDS output |
+| `redpal.primitives` | `diff_pair` and its placement record |
+| `redpal.cells` | the cells each generator drew, per layout |
+| `redpal.views` | ports, top cells with block rings, pin shapes, labels and GDS output |
 
-Sizes are integers in nm on the kit's 5 nm grid. A size below the kit's
-minimum, off the grid or not an integer, an unknown device kind and a count
-with no common-centroid placement each raise a `ValueError` that quotes the
-value, and nothing is drawn.
-
-## 6. Own checks and tests
+## 7. Own checks and tests
 
 `checks/guard_rings.py` requires every MOS gate to lie inside the innermost
 closed tap ring of the right kind drawn in its own cell and strapped in
 li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
 gallery's capacitance rows. The tests in `tests/` cover these, the rule
 read-back from the kit's Magic technology file and KLayout deck, the
-placement code and the generators.
+placement code, the generators, the refused inputs and the usage example
+of section 5.
 
-## 7. Open items
+## 8. Open items
 
 `signoff/pending` holds one row for every failing sign-off item and for
 every row, cell, view and fault of the plan that is not built yet. No
