@@ -12,7 +12,7 @@ GDS       := $(GALLERY:%=build/gds/%.gds)
 LIBRARY   := $(wildcard redpal/*.py redpal/*/*.py) gallery/common.py
 CONFIGS   := gallery mixer dac
 
-.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit
+.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study
 
 all: setup gds signoff
 
@@ -61,6 +61,13 @@ signoff: $(GDS)
 		time signoff run signoff/$$config.toml || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+# ----------------------------------------------------------------------
+# Mixer study, outside CI
+# ----------------------------------------------------------------------
+
+study:
+	$(MAKE) -C blocks/mixer/study gm
 
 # ----------------------------------------------------------------------
 # Tests

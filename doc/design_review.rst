@@ -86,8 +86,9 @@ Architecture and what covers it in this tree.
      - breaks a row
      - IIP3 comes from the stronger IM3 side, each side referred through its
        own IF gain.
-     - Not built yet. Pending row ``plan:mixer:check:iip3_post``, whose tests
-       take unequal sides in both orders.
+     - ``blocks/mixer/benches/iip3_post.py`` and its tests in
+       ``tests/test_iip3_post.py``, which take unequal IM3 sides in both
+       orders and unequal paths and levels in both orders.
    * - DR-6
      - A pole at 290 kHz is 0.49 dB down at 100 kHz, so a -3 dB point referred
        to the 100 kHz gain reads 322 kHz and passes a failing design.
@@ -102,8 +103,12 @@ Architecture and what covers it in this tree.
        1 dB.
      - breaks a row
      - Every IM3 deck limits the maximum time step to 0.3 ns or less.
-     - Not built yet. Pending row ``plan:mixer:check:iip3_post``, which holds
-       the linear reference deck whose false IM3 must stay below -90 dBc.
+     - The linear switched-mixer deck ``tests/cases/iip3/linear_gm.sp``, run
+       by ``tests/test_iip3_post.py``, whose false IM3 must stay below -96
+       dBc at -37 dBm with a 0.3 ns maximum step. Its ideal S switches need
+       0.3 ps LO edges to get there, because an S switch changes state at
+       the first time point past its threshold. The study's own two-tone
+       deck uses conductance switches, whose false IM3 read about -186 dBc.
    * - DR-8
      - One MSB unit moved by 70 um shifts the 31/32 DNL by about 0.001 LSB
        against a spread of 0.1 LSB. A patch on the pattern only crashes the
@@ -122,7 +127,9 @@ Architecture and what covers it in this tree.
      - The NMOS and PMOS inputs get separate DC bias through input
        capacitors, and the headroom of every stack is summed at the
        slow-cold crossing before the study.
-     - Not built yet. Pending rows ``plan:mixer:doc:design_md`` and
+     - The headroom table of FM I/Q Passive Mixer Design Note, section 2.5, from
+       ``study.py headroom`` at ``ss_hot`` and at ss, 1.62 V, -40 C. The
+       crossings with the mixer's own benches are not run yet. Pending row
        ``plan:mixer:run:crossings``.
    * - DR-10
      - Inside a block-level p+ ring, a Gm pair without its own ring still has
@@ -155,8 +162,9 @@ Architecture and what covers it in this tree.
        and 1.3 kohm at ``ss_hot``.
      - costs a redesign
      - The TIA input common mode sits near 0.5 V, with a PMOS-input OTA.
-     - Not built yet. Pending rows ``plan:mixer:doc:design_md`` (Ron per
-       corner) and ``plan:mixer:cell:tia``.
+     - The Ron table of FM I/Q Passive Mixer Design Note, section 2.6, from
+       ``study.py ron``. The PMOS-input TIA is not built yet. Pending row
+       ``plan:mixer:cell:tia``.
    * - DR-14
      - ``signoff`` refuses ``fails = "goals"``, so a fault aimed at
        guarantees kept as goals cannot be planted.
@@ -254,8 +262,10 @@ pending row.
      - The bench states its tone power, -25 dBm, and repeats at -37 dBm
        (DR-26), at the other corners outside CI if the budget requires. The
        lower IIP3 is judged, and the post script's test gains an a5 term.
-     - not built yet
-     - ``plan:mixer:bench:iip3_low_tone``
+     - post script built, bench not built yet
+     - ``plan:mixer:bench:iip3_low_tone``. The post script takes the lower
+       of the two levels, and ``tests/test_iip3_post.py`` holds the a5
+       case. The Gm study's two-tone runs take both levels.
    * - DR-22
      - The I/Q order is never defined. The gate orders I+, Q+, I-, Q- and
        I+, Q-, I-, Q+ mirror the spectrum.
@@ -324,8 +334,11 @@ pending row.
      - The second level is -37 dBm, 12 dB below the first, where the worst
        optimism is 0.5 dB. The post script's test puts the null between the
        levels.
-     - not built yet
-     - ``plan:mixer:bench:iip3_low_tone`` and ``plan:mixer:check:iip3_post``
+     - post script built, bench not built yet
+     - ``tests/test_iip3_post.py`` reads +3.232, +3.223 and +1.460 dBm at
+       -25, -31 and -37 dBm for the null between the levels and prints
+       +1.460 dBm. The bench itself is pending row
+       ``plan:mixer:bench:iip3_low_tone``.
    * - DR-27
      - A second IIP3 fault entry on ``spec:iip3`` reruns three corners at two
        levels, about 33 CPU minutes, and catches nothing that the tt
@@ -342,8 +355,12 @@ pending row.
      - costs a redesign
      - The study forces only the differential output, keeps the CMFB closed
        and requires the NMOS and PMOS branch currents to agree within 1 %.
-     - not built yet
-     - ``plan:mixer:study:gm_stage``
+     - built
+     - ``blocks/mixer/study/gm_fit.py`` forces only the differential output
+       with a 0 V source and keeps the CMFB closed. Its fit table in FM I/Q
+       Passive Mixer Design Note, section 3.6, shows that source carrying no
+       current at the bias point, with the NMOS branch current equal to the
+       PMOS branch and the CMFB sense current.
    * - DR-29
      - A centroid check that reads the generator's record cannot see a unit
        wired to the wrong bit, since the record stays unchanged.

@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------
+# Makefile    mixer study at schematic level
+# ----------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
+
+# Tables land in build/study/ at the repository root
+gm: gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
+
+gm-map:
+	$(PYTHON) study.py map
+
+gm-sweep:
+	$(PYTHON) study.py sweep
+
+gm-select:
+	$(PYTHON) study.py select
+
+gm-fit:
+	$(PYTHON) study.py fit
+
+gm-two-tone:
+	$(PYTHON) study.py two-tone
+
+headroom:
+	$(PYTHON) study.py headroom
+
+ron:
+	$(PYTHON) study.py ron

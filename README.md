@@ -5,9 +5,10 @@ REDPAL is a Python library of SKY130 analog layout primitives drawn with
 from the kit's own layer map and design rules, and each drawn cell is judged
 by the machine's `signoff` command. Two blocks will be built with it, an FM
 I/Q passive mixer for 76 to 108 MHz and a 6-bit current DAC that corrects
-the mixer's DC offset. This release holds the library core and the
-primitive gallery. The two blocks are configured for sign-off but not drawn
-yet, and every part still missing stands in `signoff/pending`.
+the mixer's DC offset. This release holds the library core, the
+primitive gallery and the schematic-level study of the mixer's Gm stage. The
+two blocks are configured for sign-off but not drawn yet, and every part
+still missing stands in `signoff/pending`.
 
 ## 1. Commands
 
@@ -30,6 +31,7 @@ the table below.
 | `make check-guard-rings` | runs `checks/guard_rings.py` on the gallery GDS |
 | `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
 | `make unit` | pytest alone |
+| `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
 
 ## 2. Tools the project needs
 
@@ -158,10 +160,13 @@ The table lists the modules of the `redpal` package.
 `checks/guard_rings.py` requires every MOS gate to lie inside the innermost
 closed tap ring of the right kind drawn in its own cell and strapped in
 li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
-gallery's capacitance rows. The tests in `tests/` cover these, the rule
+gallery's capacitance rows. `blocks/mixer/benches/iip3_post.py` reads the
+IIP3 of each mixer path from a coherent FFT of a two-tone run, and
+`blocks/mixer/study/gm_fit.py` fits the Gm stage's third-order term. The tests in `tests/` cover these, the rule
 read-back from the kit's Magic technology file and KLayout deck, the
-placement code, the generators, the refused inputs and the usage example
-of section 5.
+placement code, the generators, the refused inputs, the usage example of
+section 5, the IIP3 post script against hand values and ngspice, and the Gm
+stage fit.
 
 ## 8. Open items
 
