@@ -54,7 +54,8 @@ Architecture and what covers it in this tree.
      - DACs stay out of the mixer benches. The current row moves to the short
        ``supply`` bench on the top, gain stays on the core, and every CI run is
        counted in a budget.
-     - Not built yet. Pending row ``plan:budget``.
+     - ``signoff/budget.md`` counts the runs that exist, 21.5 CPU minutes.
+       Pending row ``plan:budget`` for the benches not written yet.
    * - DR-2
      - Five hundred DC-biased DAC devices beside the 42-device core raise its
        cost from 3 to 40 CPU s per simulated microsecond.
@@ -163,8 +164,10 @@ Architecture and what covers it in this tree.
      - costs a redesign
      - The TIA input common mode sits near 0.5 V, with a PMOS-input OTA.
      - The Ron table of FM I/Q Passive Mixer Design Note, section 2.6, from
-       ``study.py ron``. The PMOS-input TIA is not built yet. Pending row
-       ``plan:mixer:cell:tia``.
+       ``study.py ron``, and the TIA schematic ``tia.spice``, whose OTA has a
+       low-threshold PMOS input pair and holds its inputs near 0.5 V. The
+       ``conv`` bench meets the gain row on the schematic at every corner.
+       The TIA is not drawn yet. Pending row ``plan:mixer:cell:tia``.
    * - DR-14
      - ``signoff`` refuses ``fails = "goals"``, so a fault aimed at
        guarantees kept as goals cannot be planted.
@@ -203,7 +206,8 @@ Architecture and what covers it in this tree.
      - blocks release
      - DR-17, noise counted at its own measured rate, and the counted
        budget.
-     - Not built yet. Pending row ``plan:budget``.
+     - ``signoff/budget.md`` counts the runs that exist, 21.5 CPU minutes.
+       Pending row ``plan:budget`` for the benches not written yet.
    * - DR-19
      - A locked corner takes no extra parameters and a plain deck learns only
        ``{vdd}``, so pulse timing per corner cannot reach the deck.
@@ -252,8 +256,11 @@ pending row.
      - A start-up bench at every corner ramps VDD and iref in both orders, and
        once starts with the TIA inputs and outputs at VDD. The TIA must
        recover, with a start-up device if needed.
-     - not built yet
-     - ``plan:mixer:bench:startup``
+     - built on the schematic
+     - The ``startup`` bench and the project row ``startup`` at every corner,
+       and the planted fault ``tia_no_startup``, which moves the CMFB to the
+       output PMOS sources and reads 1288 mV at ``ff_cold``. Pending row
+       ``mixer:spec:startup`` until the layout exists.
    * - DR-21
      - IIP3 is taken at one unstated tone level. With gm'' cancellation the
        fifth-order term can make a partial IM3 null, so the IM3 reads 6 dB
@@ -273,8 +280,10 @@ pending row.
      - The pin table states which IF output leads for RF above LO, and the
        gate order. The ``supply`` bench checks the order, and the whole-top
        run checks the sign of the I/Q phase.
-     - not built yet
-     - ``plan:mixer:pins:iq_order``
+     - built on the schematic, supply bench not built yet
+     - The pin table of FM I/Q Passive Mixer Design Note, section 4.1, and
+       the project row ``iq_order`` on ``conv``, 89.98 deg at every corner.
+       Pending row ``plan:mixer:pins:iq_order`` for the ``supply`` check.
    * - DR-23
      - The whole mixer can miss gain or IIP3 and still be accepted. A core at
        18.1 dB and a top at 17.7 dB pass the 0.5 dB comparison.
@@ -291,8 +300,11 @@ pending row.
      - The LO envelope gets a limit on the I-to-Q on-time difference, checked
        with mismatch and applied in ``conv``, and ``iq_imbalance`` is judged
        over mismatch samples.
-     - not built yet
-     - ``plan:mixer:spec:lo_skew`` and ``plan:mixer:stretch:iq_imbalance``
+     - envelope provisional, mismatch row not built yet
+     - The LO envelope of FM I/Q Passive Mixer Design Note, section 4.2,
+       whose 25 ps on-time difference ``conv`` applies, reading 0.068 dB.
+       Pending rows ``plan:mixer:spec:lo_skew`` and
+       ``plan:mixer:stretch:iq_imbalance``.
    * - DR-25
      - The noise row can pass a 16 dB mixer. A 100 us window over 40 kHz
        holds about four bins, with a standard deviation near 50 %, and a

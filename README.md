@@ -6,7 +6,9 @@ from the kit's own layer map and design rules, and each drawn cell is judged
 by the machine's `signoff` command. Two blocks will be built with it, an FM
 I/Q passive mixer for 76 to 108 MHz and a 6-bit current DAC that corrects
 the mixer's DC offset. This release holds the library core, the
-primitive gallery and the schematic-level study of the mixer's Gm stage. The
+primitive gallery, the schematic-level study of the mixer's Gm stage and the
+mixer core's schematic, judged for gain, I/Q order and start-up at every
+corner. The
 two blocks are configured for sign-off but not drawn yet, and every part
 still missing stands in `signoff/pending`.
 
@@ -165,8 +167,9 @@ IIP3 of each mixer path from a coherent FFT of a two-tone run, and
 `blocks/mixer/study/gm_fit.py` fits the Gm stage's third-order term. The tests in `tests/` cover these, the rule
 read-back from the kit's Magic technology file and KLayout deck, the
 placement code, the generators, the refused inputs, the usage example of
-section 5, the IIP3 post script against hand values and ngspice, and the Gm
-stage fit.
+section 5, the IIP3 post script against hand values and ngspice, the Gm
+stage fit, and the `conv` bench's measurement on a stand-in core of known
+gain and phase. `signoff/budget.md` counts the CPU minutes of every CI run.
 
 ## 8. Open items
 

@@ -87,14 +87,19 @@ gates and about 24 fF of route, 94 fF in all, at 100 MHz from 1.8 V.
 | Part | Current (mA) | Source |
 |---|---|---|
 | Gm stage with its bias and CMFB | 0.64 | fit run at `tt`, section 3.5 |
-| two TIAs | 0.36 | 0.18 mA each, as the reference's 175 uA |
+| two TIAs | 0.62 | 0.31 mA each at `tt` (section 4.3) |
 | LO quad gates | 0.07 | 4 x 94 fF x 1.8 V x 100 MHz |
 | LO buffers and divide-by-4 | 0.05 | buffers a third of the gate load, counter at 400 MHz |
 | bias distribution from `iref` | 0.04 | mirrors to the Gm stage and TIAs |
-| total | 1.16 | against 1.5 mA |
+| total | 1.42 | against 1.5 mA |
 
-At `ff_cold` the Gm stage draws 0.70 mA, which takes the total to about
-1.22 mA with the other parts as at `tt`. The DCOC DACs are a block of their own and are not in this sum.
+At `ff_cold` the Gm stage draws 0.70 mA and each TIA 0.32 mA, which takes the
+total to about 1.50 mA with the LO and bias as at `tt`, with nothing left.
+The first budget gave each TIA the reference's 0.18 mA, but an OTA that drives
+7 kohm of Rf with enough loop gain at 100 kHz needed 110 uA a side in its
+second stage. The levers are the Gm stage's own bias, about 0.15 mA of its 0.64,
+and the TIA's second stage, and the pending row `plan:mixer:run:current_budget`
+holds them. The DCOC DACs are a block of their own and are not in this sum.
 
 ### 2.5 Headroom of every stack (DR-9)
 
@@ -342,3 +347,113 @@ draws 0.64 mA at `tt` and 0.70 mA at `ff_cold`, so the TIAs, LO and bias have
 about 0.8 mA. The half-width fault raises the stage's own `tt` figure, so the
 fault entry of the next issue is expected to be listed with the figure it
 reaches rather than caught, unless the whole core changes that.
+
+## 4. Mixer core
+
+### 4.1 Pins
+
+The core `mixer_core` holds the Gm stage, Cc, the two quads, the two TIAs
+and the bias. The table gives its ports in their schematic order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `rf_p`, `rf_n` | in | RF input, AC coupled into the Gm stage |
+| `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | in | quad gates of the phases I+, I-, Q+, Q- |
+| `dcoc_i_p`, `dcoc_i_n`, `dcoc_q_p`, `dcoc_q_n` | in | TIA inputs, where the DCOC DACs inject their current |
+| `if_i_p`, `if_i_n`, `if_q_p`, `if_q_n` | out | IF outputs at 0.5 V common mode |
+| `iref` | in | 10 uA reference current into the pin |
+| `vdd`, `vss` | supply | 1.8 V and ground |
+
+The gates fire in the order I+, Q+, I-, Q-, each a quarter LO period after the
+one before. For RF above LO the Q output therefore leads the I output by 90
+degrees (DR-22), and the project row `iq_order` holds the `conv` bench's lead
+between 85 and 95 degrees.
+
+### 4.2 LO envelope
+
+The core's benches drive the quad gates with trapezoidal pulses. Until the LO
+generator is built, the envelope below is provisional. Its values round
+outward the figures of the divide-by-4 probe that REDPAL Architecture, section
+5.3 reports (gaps of 22 to 157 ps, duty of 23.3 to 24.9 %, slowest edge 158
+ps). The duty is each phase's on-time between its 50 % points over the LO
+period, the gap is the time between one phase's falling 50 % point and the
+next phase's rising one, and the edge is the 10 to 90 % time.
+
+| Figure | Bound | Reason |
+|---|---|---|
+| duty | 23.0 to 25.0 % | the probe's range, and no overlap at 50 % points |
+| gap | 20 to 160 ps | the probe's 22 to 157 ps |
+| edge | at most 160 ps | the probe's slowest edge, 158 ps |
+| I-to-Q on-time difference | at most 25 ps | 0.07 dB of I/Q imbalance by sin(pi D), a third of the 0.2 dB row |
+
+The `conv` bench takes the smallest gap, the longest edge and the largest
+difference, with the I phases 25 ps shorter than the Q phases (DR-16, DR-24).
+The `startup` bench needs no end of the envelope and runs 2.4 ns pulses with
+200 ps ramps.
+
+### 4.3 TIA and OTA
+
+Each TIA is an RC-feedback stage around a two-stage Miller OTA,
+`blocks/mixer/schematic/tia.spice` and `ota.spice`. Rf is 7.0 kohm of
+res_high_po (1.41 um wide, 29.2 um long), Cf 50 pF of cap_mim_m3_1, and a
+10 pF capacitor between the TIA inputs filters the LO harmonics. The OTA has
+a low-threshold PMOS input pair (pfet_01v8_lvt, L 1 um), because the input
+common mode sits near 0.5 V and a pfet_01v8 of L 1 um needs about 1.26 V of
+Vsg at the slow-cold crossing, which a 1.62 V supply cannot hold. The
+first-stage loads are NMOS of L 1 um whose common mode two 100 kohm resistors
+hold, and the second stage mirrors them at five times their current. The
+table gives its currents and its loop at `tt`, from one-off operating point
+and AC runs outside the Makefile.
+
+| Part | Value |
+|---|---|
+| first stage | 40 uA tail, 20 uA a side |
+| second stage | 110 uA a side from the PMOS sources, about 90 uA in the mirror and 25 uA in the CMFB sink |
+| CMFB amplifier and references | 10 uA each |
+| total, each TIA | 308 uA at `tt`, 320 uA at `ff_cold` |
+| open-loop gain | 48 dB at 1 kHz, 33 dB at 100 kHz, unity near 4.8 MHz |
+
+The output common mode is held at 10 uA times 50 kohm, 0.52 V at `tt`, by a
+PMOS-input CMFB amplifier that drives NMOS sinks at the outputs. Those sinks
+are the start-up path (DR-20). With the outputs at VDD, Rf pulls the inputs to
+VDD and the PMOS pair turns off, but the CMFB amplifier then sees a high
+common mode and turns the sinks fully on, which pulls the outputs and, through
+Rf, the inputs back down until the pair conducts. A CMFB on the output PMOS
+sources instead can only lower the pull-up, and that version stayed latched
+at the slow-cold crossing for 20 us in a one-off run. The planted fault
+`tia_no_startup` is that version, and the `startup` bench catches it (section
+4.5).
+
+### 4.4 Results on the schematic
+
+The table gives the rows that `signoff run signoff/mixer.toml` judged on the
+schematic of `mixer_core`, with the worst value over the paths and cases and
+its margin to the limit.
+
+| Row | Limit | `tt` | `ss_hot` | `ff_cold` | Margin |
+|---|---|---|---|---|---|
+| gain, I and Q (dB) | at least 18 | 21.49, 21.56 | 20.87, 20.94 | 22.20, 22.27 | 2.87 dB |
+| iq_imbalance, stretch (dB) | at most 0.2 | 0.067 | 0.068 | 0.067 | 0.132 dB |
+| iq_order (deg) | 85 to 95 | 89.98 | 89.98 | 89.98 | 4.98 deg |
+| startup, worst case (mV) | at most 25 | 3.93 | 4.16 | 3.33 | 20.8 mV |
+
+The imbalance comes from the 25 ps on-time difference alone, since no mismatch
+is simulated, and sin(pi D) predicts 0.069 dB for duties of 24.675 and 24.925
+%. The three start-up cases settle to the same steady state within 1000 LO
+periods, so each path reads one value three times.
+
+The hand formula of section 2.1 gives 22.6 dB at `tt` for the fitted Gm of
+2.137 mS and Rf of 7.0 kohm, and the schematic reads 21.49 dB on the I path,
+1.1 dB lower. The duty of 24.68 % instead of 25 % takes 0.07 dB of it, and the
+rest goes to the switches, Cc, the OTA's finite gain and the CMFB sense
+resistors. The comparison holds the gain within 2 dB of the hand value, which
+catches a factor of 2 in current or voltage gain (6 dB).
+
+### 4.5 Cost
+
+`mixer_core` at schematic level with pulse LO costs about 8 CPU s per
+simulated us with a 0.1 ns step cap (`conv`, 120 s for 15 us at `tt`) and
+4.8 CPU s per us with a 0.5 ns cap (`startup`, 144 s for 30 us at `ss_hot`),
+both with one thread. The planted fault reran `startup` at all three corners
+and read 1288 mV at `ff_cold`, against the 25 mV row. `signoff/budget.md`
+counts every CI run.
