@@ -54,8 +54,9 @@ Architecture and what covers it in this tree.
      - DACs stay out of the mixer benches. The current row moves to the short
        ``supply`` bench on the top, gain stays on the core, and every CI run is
        counted in a budget.
-     - ``signoff/budget.md`` counts the runs that exist, 21.5 CPU minutes.
-       Pending row ``plan:budget`` for the benches not written yet.
+     - ``signoff/budget.md`` counts the runs that exist, 95.4 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 67.9. Pending
+       row ``plan:budget`` for the benches that do not fit yet.
    * - DR-2
      - Five hundred DC-biased DAC devices beside the 42-device core raise its
        cost from 3 to 40 CPU s per simulated microsecond.
@@ -96,8 +97,10 @@ Architecture and what covers it in this tree.
      - breaks a row
      - Bandwidth is found against the maximum in-band gain at the lowest IF
        offset.
-     - Not built yet. Pending row ``plan:mixer:check:bw_post``, whose test
-       with a 290 kHz pole must fail.
+     - ``blocks/mixer/benches/bw_post.py`` and its tests in
+       ``tests/test_bw_post.py``, where a 290 kHz pole reads 297.8 kHz and
+       fails the row. The ``bw`` bench on ``mixer_core`` takes its lowest
+       offset at 50 kHz and reads 328.3 kHz at worst, at ``ss_hot``.
    * - DR-7
      - An exactly linear switched mixer shows false IM3 at -68 dBc with a 1 ns
        maximum step. A +3 dBm IIP3 at -24 dBm input needs -54 dBc read to
@@ -110,6 +113,10 @@ Architecture and what covers it in this tree.
        0.3 ps LO edges to get there, because an S switch changes state at
        the first time point past its threshold. The study's own two-tone
        deck uses conductance switches, whose false IM3 read about -186 dBc.
+       On ``mixer_core`` the default tolerance leaves false IM3 near -71
+       dBc at -37 dBm even with the 0.3 ns cap, so the bench runs that
+       level with reltol of 1e-4, near -85 dBc (FM I/Q Passive Mixer
+       Design Note, section 5.4).
    * - DR-8
      - One MSB unit moved by 70 um shifts the 31/32 DNL by about 0.001 LSB
        against a spread of 0.1 LSB. A patch on the pattern only crashes the
@@ -191,8 +198,11 @@ Architecture and what covers it in this tree.
      - breaks a row
      - The gap envelope has a lower and an upper limit, and each core bench
        takes the end that is worst for its row.
-     - Not built yet. Pending rows ``plan:mixer:spec:lo_gap``,
-       ``mixer:spec:gain``, ``mixer:spec:iip3`` and ``mixer:spec:bw``.
+     - ``conv`` and ``bw`` take the smallest gap of 20 ps and ``iip3`` the
+       largest of 160 ps, all with the longest edge, on the schematic.
+       Pending rows ``plan:mixer:spec:lo_gap`` until the LO generator is
+       held to the envelope, and ``mixer:spec:gain``, ``mixer:spec:iip3``
+       and ``mixer:spec:bw`` until the core is drawn.
    * - DR-17
      - ``spec`` items are named by row, so a fault on the guarantee row reruns
        all three corners, about 16 minutes of serial time on 2 cores.
@@ -206,8 +216,9 @@ Architecture and what covers it in this tree.
      - blocks release
      - DR-17, noise counted at its own measured rate, and the counted
        budget.
-     - ``signoff/budget.md`` counts the runs that exist, 21.5 CPU minutes.
-       Pending row ``plan:budget`` for the benches not written yet.
+     - ``signoff/budget.md`` counts the runs that exist, 95.4 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 67.9. Pending
+       row ``plan:budget`` for the benches that do not fit yet.
    * - DR-19
      - A locked corner takes no extra parameters and a plain deck learns only
        ``{vdd}``, so pulse timing per corner cannot reach the deck.
@@ -269,10 +280,11 @@ pending row.
      - The bench states its tone power, -25 dBm, and repeats at -37 dBm
        (DR-26), at the other corners outside CI if the budget requires. The
        lower IIP3 is judged, and the post script's test gains an a5 term.
-     - post script built, bench not built yet
-     - ``plan:mixer:bench:iip3_low_tone``. The post script takes the lower
-       of the two levels, and ``tests/test_iip3_post.py`` holds the a5
-       case. The Gm study's two-tone runs take both levels.
+     - built on the schematic, second level at tt only in CI
+     - ``plan:mixer:bench:iip3_low_tone``. The ``iip3`` bench states -25
+       dBm and repeats at -37 dBm at tt, and ``iip3_post.py`` prints the
+       lower, +5.45 dBm at tt. ``tests/test_iip3_post.py`` holds the a5
+       case and the second level read at one supply only.
    * - DR-22
      - The I/Q order is never defined. The gate orders I+, Q+, I-, Q- and
        I+, Q-, I-, Q+ mirror the spectrum.
@@ -346,10 +358,11 @@ pending row.
      - The second level is -37 dBm, 12 dB below the first, where the worst
        optimism is 0.5 dB. The post script's test puts the null between the
        levels.
-     - post script built, bench not built yet
+     - built on the schematic, second level at tt only in CI
      - ``tests/test_iip3_post.py`` reads +3.232, +3.223 and +1.460 dBm at
        -25, -31 and -37 dBm for the null between the levels and prints
-       +1.460 dBm. The bench itself is pending row
+       +1.460 dBm. The ``iip3`` bench runs -37 dBm at tt in CI, and at the
+       other corners outside CI, pending row
        ``plan:mixer:bench:iip3_low_tone``.
    * - DR-27
      - A second IIP3 fault entry on ``spec:iip3`` reruns three corners at two
@@ -358,8 +371,9 @@ pending row.
      - blocks release
      - One entry on ``spec:iip3_guarantee_tt``, with its closing figure
        recorded.
-     - not built yet
-     - ``plan:mixer:fault:aux_half_width``
+     - built, not caught
+     - ``mixer:faults:aux_half_width``. The fault reran tt alone for 24.2
+       CPU minutes and reached +4.46 dBm, which meets the row.
    * - DR-28
      - Forcing both Gm outputs opens the CMFB loop, so the fit is taken at a
        bias the block never has, about 150 uA off on a 250 uA branch for a

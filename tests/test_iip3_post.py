@@ -135,10 +135,13 @@ def same_everywhere(low, high):
 # ----------------------------------------------------------------------
 
 
-def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None):
-    environ = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None, supply=None):
+    environ = {key: value for key, value in os.environ.items()
+               if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
     if signoff_dir is not None:
         environ["SIGNOFF_DIR"] = str(signoff_dir)
+    if supply is not None:
+        environ["SIGNOFF_VDD"] = supply
     command = [PYTHON, SCRIPT, *arguments]
     if folder is not None:
         command += ["--folder", str(folder)]
@@ -347,6 +350,76 @@ def test_folder_argument_over_signoff_dir(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Second level at one supply only
+# ----------------------------------------------------------------------
+
+AT_TT = ("--only-at-supply", "m37=1.8")
+
+
+@pytest.mark.parametrize("iip3_m25, iip3_m37", [(2.0, 5.0), (5.0, 2.0)],
+                         ids=["m25_worse", "m37_worse"])
+def test_second_level_read_at_its_supply(tmp_path, iip3_m25, iip3_m37):
+    write_iip3(tmp_path, {"m25": same_everywhere(iip3_m25, iip3_m25),
+                          "m37": same_everywhere(iip3_m37, iip3_m37)})
+    result = run(*AT_TT, folder=tmp_path, supply="1.8")
+    assert printed(result, "iip3_m37_dbm") == pytest.approx([iip3_m37] * 2, abs=0.01)
+    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
+
+
+@pytest.mark.parametrize("supply", ["1.62", "1.98", "1.802"])
+def test_second_level_left_out_at_other_supplies(tmp_path, supply):
+    # The m37 file is left out, as the deck leaves it out off tt
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
+    result = run(*AT_TT, folder=tmp_path, supply=supply)
+    assert [name for name, _ in figures(result)] == ["iip3_m25_dbm", "im3_m25_dbc",
+                                                     "iip3_dbm"] * 2
+    assert "m37 runs only at 1.8 V" in result.stderr
+
+
+def test_supply_within_a_millivolt_reads_the_second_level(tmp_path):
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0), "m37": same_everywhere(2.0, 2.0)})
+    result = run(*AT_TT, folder=tmp_path, supply="1.8009")
+    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
+
+
+@pytest.mark.parametrize("supply, reason", [
+    (None,   "SIGNOFF_VDD is not set"),
+    ("",     "SIGNOFF_VDD '' is not a number"),
+    ("1.8V", "SIGNOFF_VDD '1.8V' is not a number"),
+    ("nan",  "is not a finite number"),
+], ids=["unset", "empty", "unit", "nan"])
+def test_missing_or_garbled_supply_fails(tmp_path, supply, reason):
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0), "m37": same_everywhere(2.0, 2.0)})
+    result = run(*AT_TT, folder=tmp_path, supply=supply)
+    assert result.returncode == 1
+    assert reason in result.stderr
+    assert result.stdout == ""
+
+
+def test_second_level_missing_at_its_supply_fails(tmp_path):
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
+    result = run(*AT_TT, folder=tmp_path, supply="1.8")
+    assert result.returncode == 1
+    assert "iip3_m37.dat" in result.stderr
+    assert result.stdout == ""
+
+
+def test_no_level_at_this_supply_fails(tmp_path):
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
+    result = run("--only-at-supply", "m25=1.8", "--only-at-supply", "m37=1.8",
+                 folder=tmp_path, supply="1.62")
+    assert result.returncode == 1
+    assert "no level runs at 1.62 V" in result.stderr
+
+
+def test_supply_level_of_no_read_level_fails(tmp_path):
+    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
+    result = run("--only-at-supply", "m31=1.8", folder=tmp_path, supply="1.8")
+    assert result.returncode == 1
+    assert "m31" in result.stderr
+
+
+# ----------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------
 
@@ -480,6 +553,9 @@ def test_input_that_cannot_run_fails(tmp_path, prepare, arguments, reason):
     ["--paths", "if_i", "if_i"],
     ["--paths", "time", "if_i"],
     ["--band", "fm"],
+    ["--only-at-supply", "m37"],
+    ["--only-at-supply", "m37=0"],
+    ["--only-at-supply", "m37=1.8", "--only-at-supply", "m37=1.62"],
 ], ids=lambda arguments: " ".join(arguments))
 def test_bad_argument_fails(tmp_path, arguments):
     good(tmp_path)

@@ -26,6 +26,9 @@ TONES_HZ      = (100.1e6, 100.13e6)
 WINDOW_S      = 100e-6
 PATHS         = ("if_i", "if_q")
 
+# The deck tells corners apart by supply alone, set to the mV
+SUPPLY_MATCH_V = 1e-3
+
 # ngspice's wrdata prints nine significant digits, so each time value is
 # uncertain by about 1e-8 of its size on top of the step tolerance.
 STEP_TOLERANCE    = 1e-3
@@ -299,10 +302,54 @@ def level(text):
     return match.group(1), finite(match.group(2))
 
 
+def supply_level(text):
+    match = re.fullmatch(r"(\w+)=(\S+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"supply level '{text}' is not TAG=VOLTS")
+    return match.group(1), positive(match.group(2))
+
+
+def levels_at_supply(levels, only_at, supply_text):
+    """The levels that this run's supply reads, in order.
+
+    levels: [(tag, dBm)]; only_at: {tag: volts} for levels that the deck
+    runs only at that supply; supply_text: SIGNOFF_VDD as set, or None.
+    Raises PostError where a supply is needed and is missing or not a
+    number, and for a tag of only_at that names no level.
+    """
+    if not only_at:
+        return list(levels)
+    unknown = sorted(set(only_at) - {tag for tag, _ in levels})
+    if unknown:
+        raise PostError(f"--only-at-supply names levels {unknown} that are not read")
+    if supply_text is None:
+        raise PostError("SIGNOFF_VDD is not set, so the levels run only at one supply are unknown")
+    try:
+        supply = float(supply_text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD '{supply_text}' is not a number") from None
+    if not math.isfinite(supply):
+        raise PostError(f"SIGNOFF_VDD '{supply_text}' is not a finite number")
+
+    kept = []
+    for tag, power in levels:
+        volts = only_at.get(tag)
+        if volts is not None and abs(supply - volts) > SUPPLY_MATCH_V:
+            print(f"iip3_post: {tag} runs only at {volts:g} V and this run is at {supply:g} V",
+                  file=sys.stderr)
+            continue
+        kept.append((tag, power))
+    if not kept:
+        raise PostError(f"no level runs at {supply:g} V")
+    return kept
+
+
 def arguments_of(argv):
     parser = argparse.ArgumentParser(description="two-tone IIP3 from coherent FFT windows")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     parser.add_argument("--level", type=level, action="append", metavar="TAG=DBM")
+    parser.add_argument("--only-at-supply", type=supply_level, action="append", default=[],
+                        metavar="TAG=VOLTS")
     parser.add_argument("--lo", type=positive, default=LO_HZ, metavar="HZ")
     parser.add_argument("--tones", type=positive, nargs=2, default=list(TONES_HZ),
                         metavar="HZ")
@@ -318,6 +365,10 @@ def arguments_of(argv):
         parser.error(f"a path is given twice: {' '.join(arguments.paths)}")
     if "time" in arguments.paths:
         parser.error("time is the scale, not a path")
+    supplies = [tag for tag, _ in arguments.only_at_supply]
+    if len(set(supplies)) < len(supplies):
+        parser.error(f"a supply level is given twice: {' '.join(supplies)}")
+    arguments.only_at_supply = dict(arguments.only_at_supply)
     try:
         arguments.plan = plan(arguments.lo, tuple(arguments.tones))
     except PostError as error:
@@ -328,7 +379,9 @@ def arguments_of(argv):
 def main(argv=None):
     arguments = arguments_of(argv)
     try:
-        readings = analyse(arguments.folder, arguments.level, arguments.plan,
+        levels = levels_at_supply(arguments.level, arguments.only_at_supply,
+                                  os.environ.get("SIGNOFF_VDD"))
+        readings = analyse(arguments.folder, levels, arguments.plan,
                            arguments.window, arguments.paths)
     except PostError as error:
         print(f"iip3_post: {error}", file=sys.stderr)

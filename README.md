@@ -163,11 +163,14 @@ The table lists the modules of the `redpal` package.
 closed tap ring of the right kind drawn in its own cell and strapped in
 li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
 gallery's capacitance rows. `blocks/mixer/benches/iip3_post.py` reads the
-IIP3 of each mixer path from a coherent FFT of a two-tone run, and
-`blocks/mixer/study/gm_fit.py` fits the Gm stage's third-order term. The tests in `tests/` cover these, the rule
+IIP3 of each mixer path from a coherent FFT of a two-tone run,
+`blocks/mixer/benches/bw_post.py` interpolates the -3 dB point of each path
+from a multitone run, and `blocks/mixer/study/gm_fit.py` fits the Gm stage's
+third-order term. The tests in `tests/` cover these, the rule
 read-back from the kit's Magic technology file and KLayout deck, the
 placement code, the generators, the refused inputs, the usage example of
-section 5, the IIP3 post script against hand values and ngspice, the Gm
+section 5, the IIP3 post script against hand values and ngspice, the
+bandwidth post script against RC poles of known frequency, the Gm
 stage fit, and the `conv` bench's measurement on a stand-in core of known
 gain and phase. `signoff/budget.md` counts the CPU minutes of every CI run.
 

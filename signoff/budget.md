@@ -11,28 +11,36 @@ test` prints the CPU time of each sign-off run for information.
 ## 2. Runs
 
 The table lists the runs of one CI pass. Rates are CPU seconds per simulated
-microsecond with one thread, measured on the schematic of `mixer_core` by
-`signoff sim` at the corner named. The fault run is counted from the whole
-mixer run's CPU time less its benches.
+microsecond with one thread, model loads included, measured on the schematic
+of `mixer_core` by `signoff sim` at the corners named. The CPU minutes of
+`conv`, `bw` and `iip3` are the user time of `signoff sim` over all their
+corners. Each fault run reruns the row it targets at that row's corners.
 
 | Run | Cell | Corners | Length each | Rate (CPU s/us) | CPU min |
 |---|---|---|---|---|---|
 | pytest, with the IIP3 decks and the conv stand-in | none | none | fixed decks | not a rate | 1.0 |
 | gallery sign-off | seven primitives | none | DRC, LVS, extraction, two capacitance benches | not a rate | 0.2 |
-| `conv` | mixer_core | 3 | 15 us, 0.1 ns cap | 8.0 (`tt`) | 6.0 |
+| `conv` | mixer_core | 3 | 15 us, 0.3 ns cap | 5.8 | 4.4 |
+| `bw` | mixer_core | 3 | 25 us, 0.3 ns cap | 6.1 | 7.6 |
+| `iip3`, -25 dBm | mixer_core | 3 | 105 us, 0.3 ns cap | 5.6 | 29.2 |
+| `iip3`, -37 dBm | mixer_core | `tt` | 105 us, 0.3 ns cap, reltol 1e-4 | 8.3 | 14.5 |
 | `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | 4.8 (`ss_hot`) | 7.2 |
 | fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 4.7 | 7.1 |
+| fault `aux_half_width`, reruns `iip3` | mixer_core | `tt` | both levels, 105 us each | 6.9 | 24.2 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 21.5 |
+| total | | | | | 95.4 |
 
-The mixer run measured 20.3 CPU minutes in all on this machine (`time signoff
-run signoff/mixer.toml`, user time), which the rows above add up to with the
-model loads. The rest of the 100 CPU minutes, about 78, is left for the
-`iip3`, `bw`, `supply` and `noise` benches, the extraction of the drawn
-blocks and the DAC.
+The `iip3` rows split the 2620 CPU s that the bench took over its three
+corners, of which the `tt` run with both levels took 1453 s in the fault's
+own run. The rest of the 100 CPU minutes, about 4.6, cannot hold the
+`supply` and `noise` benches, the extraction of the drawn blocks or the DAC.
+The second IIP3 level at `ss_hot` and `ff_cold` already runs outside CI for
+this reason, and the pending row `plan:budget` names what must change before
+those runs land.
 
 ## 3. Not yet counted
 
-The benches not yet written are `iip3`, `bw`, `supply`, `noise` and the DAC's
-`linearity` and `carry`. Each enters this table with its measured rate when it
-lands, and the pending row `plan:budget` stands until all of them have.
+The benches not yet written are `supply`, `noise` and the DAC's `linearity`
+and `carry`. The extracted rates of `mixer_core` and `mixer_top` are not
+measured. Each enters this table with its measured rate when it lands, and
+the pending row `plan:budget` stands until all of them have.

@@ -2,8 +2,9 @@
 
 ## 1. Scope
 
-This note gives the hand calculations of the mixer and the schematic-level
-study of its Gm stage. Every simulated figure stands beside its hand value
+This note gives the hand calculations of the mixer, the schematic-level
+study of its Gm stage and the core's gain, start-up, bandwidth and IIP3 on
+the schematic. Every simulated figure stands beside its hand value
 and names the run that made it. The specification rows and corners are those
 of `signoff/mixer.limits.toml`, and the crossings are ss at 1.62 V and -40 C
 (`ss_cold`, passives high) and ff at 1.62 V and 85 C (`ff_hot`, passives
@@ -432,7 +433,7 @@ its margin to the limit.
 
 | Row | Limit | `tt` | `ss_hot` | `ff_cold` | Margin |
 |---|---|---|---|---|---|
-| gain, I and Q (dB) | at least 18 | 21.49, 21.56 | 20.87, 20.94 | 22.20, 22.27 | 2.87 dB |
+| gain, I and Q (dB) | at least 18 | 21.47, 21.54 | 20.85, 20.92 | 22.18, 22.25 | 2.85 dB |
 | iq_imbalance, stretch (dB) | at most 0.2 | 0.067 | 0.068 | 0.067 | 0.132 dB |
 | iq_order (deg) | 85 to 95 | 89.98 | 89.98 | 89.98 | 4.98 deg |
 | startup, worst case (mV) | at most 25 | 3.93 | 4.16 | 3.33 | 20.8 mV |
@@ -443,7 +444,7 @@ is simulated, and sin(pi D) predicts 0.069 dB for duties of 24.675 and 24.925
 periods, so each path reads one value three times.
 
 The hand formula of section 2.1 gives 22.6 dB at `tt` for the fitted Gm of
-2.137 mS and Rf of 7.0 kohm, and the schematic reads 21.49 dB on the I path,
+2.137 mS and Rf of 7.0 kohm, and the schematic reads 21.47 dB on the I path,
 1.1 dB lower. The duty of 24.68 % instead of 25 % takes 0.07 dB of it, and the
 rest goes to the switches, Cc, the OTA's finite gain and the CMFB sense
 resistors. The comparison holds the gain within 2 dB of the hand value, which
@@ -452,8 +453,124 @@ catches a factor of 2 in current or voltage gain (6 dB).
 ### 4.5 Cost
 
 `mixer_core` at schematic level with pulse LO costs about 8 CPU s per
-simulated us with a 0.1 ns step cap (`conv`, 120 s for 15 us at `tt`) and
-4.8 CPU s per us with a 0.5 ns cap (`startup`, 144 s for 30 us at `ss_hot`),
-both with one thread. The planted fault reran `startup` at all three corners
+simulated us with a 0.1 ns step cap (`conv` as first written, 120 s for 15 us
+at `tt`), 5.8 CPU s per us with a 0.3 ns cap (`conv` now, 263 s for 15 us at
+each of the three corners) and 4.8 CPU s per us with a 0.5 ns cap (`startup`,
+144 s for 30 us at `ss_hot`), all with one thread. The 0.3 ns cap moved the
+gain by 0.02 dB against the 0.1 ns cap. The planted fault reran `startup` at all three corners
 and read 1288 mV at `ff_cold`, against the 25 mV row. `signoff/budget.md`
 counts every CI run.
+
+## 5. IIP3 and bandwidth of the core
+
+### 5.1 Benches
+
+The `iip3` bench drives `mixer_core` with tones at 100.1 and 100.13 MHz, LO
+100 MHz, and the quad gates at the envelope's largest gap of 160 ps and
+longest edge of 160 ps. Each level settles for 500 LO periods and then runs
+exactly 100 us, on which 70, 100, 130 and 160 kHz fall on bins, with the step
+capped at 0.3 ns (DR-7). The first level is -25 dBm per tone at every corner.
+The second level, -37 dBm (DR-21, DR-26), runs in CI at `tt` only, which the
+deck tells apart by its 1.8 V supply, because the counted budget cannot hold
+it at three corners (section 5.5). `iip3_post.py` prints the lower figure of
+the levels that ran, from the stronger IM3 side of each path (DR-5).
+
+The `bw` bench drives fourteen tones at 50 to 1000 kHz offsets, -48 dBm each,
+in one 20 us window after 5 us of settling, with the quad gates at the
+envelope's smallest gap of 20 ps and longest edge. `bw_post.py` finds the
+-3 dB point against the largest tone gain, which is the 50 kHz tone's (DR-6).
+
+### 5.2 Bandwidth
+
+The table gives the bandwidth that `signoff sim signoff/mixer.toml bw
+--schematic` read on the schematic of `mixer_core`, beside the pole
+1/(2 pi Rf Cf) of section 2.2 at each corner's Rf and Cf.
+
+| Corner | Hand pole (kHz) | I (kHz) | Q (kHz) | Read over hand |
+|---|---|---|---|---|
+| `tt` | 455 | 408.1 | 408.1 | 0.90 |
+| `ss_hot` | 347 | 328.3 | 328.4 | 0.95 |
+| `ff_cold` | 615 | 517.4 | 517.5 | 0.84 |
+
+The row asks for 300 kHz, so the margin is 28.3 kHz at `ss_hot`. The core
+reads 5 to 16 % below the Rf Cf pole. The input network of the TIA and the
+OTA's finite gain-bandwidth lower it, but no run has separated the two. The
+0.3 ns step cap read 328.23 kHz at `ss_hot` against 328.36 kHz at 0.1 ns, in
+a one-off run of the bench's own folder.
+
+### 5.3 IIP3
+
+The table gives the IIP3 of each path at each level. The -25 dBm level at
+every corner and the -37 dBm level at `tt` come from `signoff sim
+signoff/mixer.toml iip3 --schematic`. The -37 dBm level at `ss_hot` and
+`ff_cold` comes from that run's own folders, run once more with ngspice with
+the first level taken out and the supply test set true, which is how it is
+run outside CI.
+
+| Corner | -25 dBm, I and Q (dBm) | -37 dBm, I and Q (dBm) | Printed in CI (dBm) |
+|---|---|---|---|
+| `tt` | 10.22, 10.01 | 6.57, 5.45 | 5.45 |
+| `ss_hot` | 12.32, 12.31 | 2.91, 3.05 | 12.31 |
+| `ff_cold` | 10.96, 11.08 | 7.12, 5.87 | 10.96 |
+
+The -25 dBm level reads the circuit. At `tt` the Q path read +10.0 dBm with the
+default tolerance, +10.75 dBm with reltol of 1e-4 and +11.4 dBm on a fixed
+0.3 ns grid, so the three ways agree within 1.4 dB. The
+Gm stage alone read +20.9 dBm at `tt` in its two-tone study (section 3.5), so
+the quads and TIAs take about 10 dB of it. The row of +3 dBm is met at this
+level with 7.0 dB to spare at the worst corner.
+
+The -37 dBm level reads the simulator. A third-order product extrapolated
+from the -25 dBm level would sit near -94 dBc at `tt` and -99 dBc at
+`ss_hot`, and what the level reads lies 9 to 19 dB above that (section 5.4).
+Its figures are therefore lower bounds of the circuit's IIP3, and the one at
+`ss_hot`, outside CI, falls under the row on the I path. That case is listed
+in `signoff/pending` with its figure.
+
+### 5.4 The simulator's false IM3
+
+Runs outside the Makefile tried the -37 dBm level at `tt` in several ways,
+each on a copy of the bench's own run folder with one setting changed. Most
+copies also filtered the outputs at 5 MHz ahead of sampling, which read the
+same -71.0 dBc as the bench without filters. The table gives the stronger IM3
+side of the Q path and its IIP3 from `iip3_post.py`.
+
+| Attempt | Setting | IM3 (dBc) | IIP3 (dBm) |
+|---|---|---|---|
+| 1 | default tolerance, 0.3 ns cap | -71.0 | -1.5 |
+| 2 | default tolerance, 0.1 ns cap | -77.2 | +1.6 |
+| 3 | Gear integration, 0.3 ns cap | -69.2 | -2.4 |
+| 4 | fixed grid (trtol 1000) at 0.3 and 0.1 ns | -77.8 | +1.9 |
+| 5 | reltol 1e-4, 0.3 ns cap | -84.7 | +5.3 |
+| 6 | reltol 1e-4 with abstol 1e-14, vntol 1e-8, chgtol 1e-17 | -84.6 | +5.3 |
+| 7 | reltol 1e-4 set after reset, 5 us settling, as the bench runs it | -85.0 | +5.5 |
+
+A product of the circuit would keep its level when the step or the tolerance
+changes, and fall by 24 dB from -25 to -37 dBm. These do neither. IM3 stays
+at -71 dBc at both levels with the default tolerance, and moves with the step
+and the tolerance. On a fixed grid it stays at -78 dBc from 0.3 to 0.1 ns,
+since there the LO edges are resolved by ngspice's steps after each
+breakpoint and not by the cap. A shorter run, with tones at 100.2 and 100.3
+MHz and a 10 us window so that a fine grid fits, read the 100 kHz IM3 of the
+I path at -77.6 dBc on fixed grids of 0.3 and 0.05 ns, -82.9 dBc at 0.025
+ns, and -81.9 dBc with reltol 1e-4 and the 0.3 ns cap, so it keeps falling as
+the edges are resolved. The bench takes setting 7, whose false products sit
+near -85 dBc at `tt` and cap the level near +5.5 dBm.
+
+### 5.5 Half-width fault and cost
+
+The planted fault `aux_half_width` halves the width of every finger of Mn3-4
+and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt`. In a one-off run of
+the bench on a patched copy of the project it read +10.25 and +10.03 dBm at
+-25 dBm, against +10.22 and +10.01 dBm without it, and +5.16 and +4.46 dBm at
+-37 dBm. The printed +4.46 dBm meets the row's +3 dBm, so the fault is not
+caught. In the core the quads and TIAs set the IIP3 at `tt`, and the
+auxiliary devices move it by 0.03 dB, while the -37 dBm level reads the
+simulator's floor. The Gm stage's own study had already shown that half width
+raises its `tt` figure (section 3.5). The fault stays in `signoff/mixer.toml`
+and is listed in `signoff/pending` with this figure.
+
+The iip3 bench cost 2620 CPU s for its three corners, of which 1453 s at `tt`
+for both levels, about 5.6 CPU s per simulated us at the default tolerance and
+8.3 with reltol of 1e-4. The bw bench cost 459 CPU s for its three corners,
+about 6.1 CPU s per us. `signoff/budget.md` counts both.
