@@ -523,9 +523,10 @@ level with 7.0 dB to spare at the worst corner.
 The -37 dBm level reads the simulator. A third-order product extrapolated
 from the -25 dBm level would sit near -94 dBc at `tt` and -99 dBc at
 `ss_hot`, and what the level reads lies 9 to 19 dB above that (section 5.4).
-Its figures are therefore lower bounds of the circuit's IIP3, and the one at
-`ss_hot`, outside CI, falls under the row on the I path. That case is listed
-in `signoff/pending` with its figure.
+Its figures are therefore lower bounds of the circuit's IIP3. The one at
+`ss_hot`, outside CI, falls under the row on the I path with the bench's
+tolerance and meets it with a tighter one (section 5.4). That case is listed
+in `signoff/pending` with its figures.
 
 ### 5.4 The simulator's false IM3
 
@@ -556,6 +557,15 @@ I path at -77.6 dBc on fixed grids of 0.3 and 0.05 ns, -82.9 dBc at 0.025
 ns, and -81.9 dBc with reltol 1e-4 and the 0.3 ns cap, so it keeps falling as
 the edges are resolved. The bench takes setting 7, whose false products sit
 near -85 dBc at `tt` and cap the level near +5.5 dBm.
+
+At `ss_hot` the same setting read +2.91 and +3.05 dBm at -37 dBm, outside
+CI. Two more runs there, on the same folder, read +6.46 and +6.07 dBm with
+reltol of 3e-5 and +5.98 and +5.90 dBm with 1e-5, at 1130 and 1505 CPU s
+against 783 s. The reading rose by 3.4 dB and then stayed near -86 dBc, so
+the first one was the tolerance's and not the circuit's. The CI budget of
+section 5.5 cannot hold reltol of 3e-5 at `tt`, which would add about 13 CPU
+minutes with the fault's rerun, so the bench keeps 1e-4 and the runs outside
+CI take 3e-5.
 
 ### 5.5 Half-width fault and cost
 
