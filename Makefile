@@ -7,12 +7,12 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-GALLERY   := nfet_min nfet_f4 nfet_stack pfet_min pfet_f6 pair_nfet pair_pfet
+GALLERY   := nfet_min nfet_f4 nfet_stack pfet_min pfet_f6 pair_nfet pair_pfet array_nfet_8x8
 GDS       := $(GALLERY:%=build/gds/%.gds)
 LIBRARY   := $(wildcard redpal/*.py redpal/*/*.py) gallery/common.py
 CONFIGS   := gallery mixer dac
 
-.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study
+.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study bench-library
 
 all: setup gds signoff
 
@@ -68,6 +68,13 @@ signoff: $(GDS)
 
 study:
 	$(MAKE) -C blocks/mixer/study gm
+
+# ----------------------------------------------------------------------
+# Library benchmark against Magic's generators, outside CI
+# ----------------------------------------------------------------------
+
+bench-library:
+	$(PYTHON) bench/library.py
 
 # ----------------------------------------------------------------------
 # Tests

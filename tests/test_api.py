@@ -55,10 +55,12 @@ def labels(path):
 
 EXPORTS = [
     "nfet_01v8", "pfet_01v8", "diff_pair", "placement",
+    "unit_array", "array_placement", "write_placement", "read_placement", "ArrayPlacement",
     "new_layout", "insert", "block_ring", "top_cell", "add_pins", "write_gds", "Port",
     "draw_ring", "via_stack", "Pattern", "common_centroid_row", "common_centroid_grid",
     "check_common_centroid",
     "TechError", "DeviceError", "PatternError", "RingError", "ContactError", "CellError",
+    "ArrayError",
 ]
 
 
@@ -76,6 +78,15 @@ def test_pair_module_and_function_are_apart():
     assert not callable(module)
 
 
+def test_array_module_and_function_are_apart():
+    import importlib
+
+    module = importlib.import_module("redpal.primitives.array")
+    assert callable(module.unit_array)
+    assert redpal.primitives.unit_array is module.unit_array
+    assert not callable(module)
+
+
 PUBLIC = [
     ("redpal.tech",             ["kit_root", "kit_file", "read_layers", "load", "layer",
                                  "pin_layer", "label_layer"]),
@@ -88,6 +99,8 @@ PUBLIC = [
     ("redpal.place",            ["centroid", "check_common_centroid", "common_centroid_row",
                                  "common_centroid_grid", "interdigitated_row"]),
     ("redpal.primitives.pair",  ["unit_pitch", "pair_pattern", "diff_pair", "placement"]),
+    ("redpal.primitives.array", ["unit_array", "array_placement", "write_placement",
+                                 "read_placement", "record_path", "port_label"]),
     ("redpal.views",            ["add_pins", "new_layout", "write_gds", "insert", "block_ring",
                                  "top_cell"]),
     ("redpal.cells",            ["cached", "create", "record"]),
@@ -109,6 +122,9 @@ GENERATORS = {
     "pfet_01v8":   (["width", "length", "fingers", "dummies", "(nm)"], ["d", "g", "s", "b"]),
     "diff_pair":   (["kind", "width", "length", "units", "dummies", "pattern", "(nm)"],
                     ["da", "db", "ga", "gb", "s", "b"]),
+    "unit_array":  (["unit", "pitch_x", "pitch_y", "pattern", "columns", "rows", "dummy",
+                     "dummies", "label", "(nm)"],
+                    ["P_c_r"]),
 }
 
 
