@@ -7,7 +7,8 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-GALLERY   := nfet_min nfet_f4 nfet_stack pfet_min pfet_f6 pair_nfet pair_pfet
+GALLERY   := nfet_min nfet_f4 nfet_stack pfet_min pfet_f6 pair_nfet pair_pfet \
+             pair_nfet_rows pair_nfet_odd mirror_nfet_1to4 mirror_pfet_122
 GDS       := $(GALLERY:%=build/gds/%.gds)
 LIBRARY   := $(wildcard redpal/*.py redpal/*/*.py) gallery/common.py
 CONFIGS   := gallery mixer dac

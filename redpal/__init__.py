@@ -22,6 +22,6 @@ from redpal.place import (  # noqa: F401
     common_centroid_row,
     interdigitated_row,
 )
-from redpal.primitives import diff_pair, placement  # noqa: F401
+from redpal.primitives import current_mirror, diff_pair, placement  # noqa: F401
 from redpal.tech import TechError  # noqa: F401
 from redpal.views import Port, add_pins, block_ring, insert, new_layout, top_cell, write_gds  # noqa: F401

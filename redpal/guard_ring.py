@@ -106,7 +106,8 @@ def around(box, clearance):
 # Rings around drawn primitives
 # ----------------------------------------------------------------------
 
-CLEARANCE = 400     # drawn shapes to the ring's inside edge
+CLEARANCE   = 400     # drawn shapes to the ring's inside edge
+STRAP_SIDES = ("up", "down", "left", "right")
 
 
 def ring_around(cell, kind, dummy_pads=(), body="b"):
@@ -114,22 +115,31 @@ def ring_around(cell, kind, dummy_pads=(), body="b"):
 
     cell: the primitive's cell
     kind: "p" or "n", as for draw_ring
-    dummy_pads: li1 boxes with the side ("up" or "down") where an li1
-        strap runs straight to the ring
+    dummy_pads: li1 boxes with the side ("up", "down", "left" or "right")
+        where an li1 strap runs straight to the ring
     body: the net name of the returned port
 
-    Returns the body Port on the ring's bottom met1 bar. Raises RingError
-    for an unknown kind.
+    Returns the body Port on the ring's bottom met1 bar. Raises RingError,
+    before anything is drawn, for an unknown kind or strap side.
     """
     # Imported here, since redpal.views draws block rings with this module
     from redpal.views import Port
+
+    dummy_pads = list(dummy_pads)
+    for _, side in dummy_pads:
+        if side not in STRAP_SIDES:
+            raise RingError(f"strap side '{side}' is none of {', '.join(STRAP_SIDES)}")
 
     inner = around(cell.bbox(), CLEARANCE)
     outer, bars = draw_ring(cell, inner, kind)
     for pad, side in dummy_pads:
         if side == "up":
             strap = db.Box(pad.left, pad.bottom, pad.right, inner.top + WIDTH // 2)
-        else:
+        elif side == "down":
             strap = db.Box(pad.left, inner.bottom - WIDTH // 2, pad.right, pad.top)
+        elif side == "left":
+            strap = db.Box(inner.left - WIDTH // 2, pad.bottom, pad.right, pad.top)
+        else:
+            strap = db.Box(pad.left, pad.bottom, inner.right + WIDTH // 2, pad.top)
         shape(cell, "li1", strap)
     return Port(body, "met1", bars[0])

@@ -54,7 +54,7 @@ def labels(path):
 # ----------------------------------------------------------------------
 
 EXPORTS = [
-    "nfet_01v8", "pfet_01v8", "diff_pair", "placement",
+    "nfet_01v8", "pfet_01v8", "diff_pair", "current_mirror", "placement",
     "new_layout", "insert", "block_ring", "top_cell", "add_pins", "write_gds", "Port",
     "draw_ring", "via_stack", "Pattern", "common_centroid_row", "common_centroid_grid",
     "check_common_centroid",
@@ -77,20 +77,23 @@ def test_pair_module_and_function_are_apart():
 
 
 PUBLIC = [
-    ("redpal.tech",             ["kit_root", "kit_file", "read_layers", "load", "layer",
-                                 "pin_layer", "label_layer"]),
-    ("redpal.rules",            ["rule"]),
-    ("redpal.contacts",         ["snap_down", "snap_up", "shape", "cut_array", "cover",
-                                 "grow_to_area", "via_stack"]),
-    ("redpal.devices.mos",      ["check_size", "draw_row", "mos", "nfet_01v8", "pfet_01v8"]),
-    ("redpal.guard_ring",       ["side_boxes", "ring_region", "draw_ring", "around",
-                                 "ring_around"]),
-    ("redpal.place",            ["centroid", "check_common_centroid", "common_centroid_row",
-                                 "common_centroid_grid", "interdigitated_row"]),
-    ("redpal.primitives.pair",  ["unit_pitch", "pair_pattern", "diff_pair", "placement"]),
-    ("redpal.views",            ["add_pins", "new_layout", "write_gds", "insert", "block_ring",
-                                 "top_cell"]),
-    ("redpal.cells",            ["cached", "create", "record"]),
+    ("redpal.tech",               ["kit_root", "kit_file", "read_layers", "load", "layer",
+                                   "pin_layer", "label_layer"]),
+    ("redpal.rules",              ["rule"]),
+    ("redpal.contacts",           ["snap_down", "snap_up", "shape", "cut_array", "cover",
+                                   "grow_to_area", "via_stack"]),
+    ("redpal.devices.mos",        ["check_size", "draw_row", "mos", "nfet_01v8", "pfet_01v8"]),
+    ("redpal.guard_ring",         ["side_boxes", "ring_region", "draw_ring", "around",
+                                   "ring_around"]),
+    ("redpal.place",              ["centroid", "check_common_centroid", "common_centroid_row",
+                                   "common_centroid_grid", "interdigitated_row"]),
+    ("redpal.primitives.pair",    ["unit_pitch", "pair_pattern", "diff_pair", "placement"]),
+    ("redpal.primitives.mirror",  ["mirror_ratios", "current_mirror"]),
+    ("redpal.primitives.rows",    ["unit_pitch", "row_pitch", "unit_pattern", "place_units",
+                                   "end_dummies", "check_rows", "fingers", "draw_units"]),
+    ("redpal.views",              ["add_pins", "new_layout", "write_gds", "insert", "block_ring",
+                                   "top_cell"]),
+    ("redpal.cells",              ["cached", "create", "record"]),
 ]
 
 
@@ -105,10 +108,12 @@ def test_public_functions_have_docstrings(module_name, names):
 
 # Generators document every parameter with its unit and the ports they return
 GENERATORS = {
-    "nfet_01v8":   (["width", "length", "fingers", "dummies", "(nm)"], ["d", "g", "s", "b"]),
-    "pfet_01v8":   (["width", "length", "fingers", "dummies", "(nm)"], ["d", "g", "s", "b"]),
-    "diff_pair":   (["kind", "width", "length", "units", "dummies", "pattern", "(nm)"],
-                    ["da", "db", "ga", "gb", "s", "b"]),
+    "nfet_01v8":       (["width", "length", "fingers", "dummies", "(nm)"], ["d", "g", "s", "b"]),
+    "pfet_01v8":       (["width", "length", "fingers", "dummies", "(nm)"], ["d", "g", "s", "b"]),
+    "diff_pair":       (["kind", "width", "length", "units", "dummies", "pattern", "rows", "(nm)"],
+                        ["da", "db", "ga", "gb", "s", "b"]),
+    "current_mirror":  (["kind", "width", "length", "ratios", "rows", "dummies", "pattern", "(nm)"],
+                        ["dr", "d1", "d2", "s", "b"]),
 }
 
 
@@ -166,9 +171,11 @@ def foreign_layout(tmp_path, draw):
 
 
 DRAWERS = {
-    "nfet":  lambda layout: redpal.nfet_01v8(layout, 1000, 150, 2),
-    "pfet":  lambda layout: redpal.pfet_01v8(layout, 1000, 150, 2),
-    "pair":  lambda layout: redpal.diff_pair(layout, units=2),
+    "nfet":       lambda layout: redpal.nfet_01v8(layout, 1000, 150, 2),
+    "pfet":       lambda layout: redpal.pfet_01v8(layout, 1000, 150, 2),
+    "pair":       lambda layout: redpal.diff_pair(layout, units=2),
+    "pair_rows":  lambda layout: redpal.diff_pair(layout, units=4, rows=2),
+    "mirror":     lambda layout: redpal.current_mirror(layout, ratios=(1, 2, 2), rows=2),
 }
 
 
@@ -213,12 +220,14 @@ def test_two_layouts_keep_their_own_cells():
 
 # pattern, units, dummies: each disagrees with the pattern
 DISAGREE = [
-    ("DABBAD",     4,    None),
-    ("DABBAD",     None, 2),
-    ("DABBAD",     None, 0),
-    ("ABBA",       None, 1),
-    ("DABBAABBAD", 2,    None),
-    ("DABBAABBAD", 4,    2),
+    ("DABBAD",         4,    None),
+    ("DABBAD",         None, 2),
+    ("DABBAD",         None, 0),
+    ("ABBA",           None, 1),
+    ("DABBAABBAD",     2,    None),
+    ("DABBAABBAD",     4,    2),
+    ("DABBAD/DBAABD",  2,    None),
+    ("DABBAD/DBAABD",  None, 0),
 ]
 
 
@@ -236,11 +245,12 @@ def test_pattern_disagreeing_with_units_or_dummies_is_refused(pattern, units, du
 
 # pattern, units, dummies: each agrees with the pattern
 AGREE = [
-    ("DABBAD",     2,    1),
-    ("DABBAD",     2,    None),
-    ("DABBAD",     None, 1),
-    ("ABBA",       2,    0),
-    ("DABBAABBAD", 4,    1),
+    ("DABBAD",         2,    1),
+    ("DABBAD",         2,    None),
+    ("DABBAD",         None, 1),
+    ("ABBA",           2,    0),
+    ("DABBAABBAD",     4,    1),
+    ("DABBAD/DBAABD",  4,    1),
 ]
 
 

@@ -23,6 +23,7 @@ from redpal.place import (  # noqa: E402
     common_centroid_row,
     interdigitated_row,
 )
+from redpal.primitives.rows import place_units, row_pitch, unit_pattern, unit_pitch  # noqa: E402
 
 
 def device_counts(pattern):
@@ -434,3 +435,122 @@ def test_placement_bad_pattern_raises():
     with pytest.raises(PatternError):
         Placement("ABBA", 10, 10)
 
+
+
+# ----------------------------------------------------------------------
+# Ratio sets, half-width units and two-row patterns
+# ----------------------------------------------------------------------
+
+# Pitches as drawn: units of 0.5 um gates, two rows of 2 um fingers with two buses each
+PITCH_X = unit_pitch(500)
+PITCH_Y = row_pitch(2000, 2)
+
+
+@pytest.mark.parametrize("counts, row", [
+    ({"A": 1, "B": 4},         "BBABB"),
+    ({"A": 4, "B": 1},         "AABAA"),
+    ({"A": 1, "B": 2},         "BAB"),
+    ({"A": 2, "B": 1},         "ABA"),
+    ({"A": 1, "B": 2, "C": 2}, "BCACB"),
+    ({"A": 2, "B": 2},         "ABBA"),
+])
+def test_ratio_set_row_is_exact(counts, row):
+    pattern = common_centroid_row(counts, dummies=0)
+    assert pattern == Pattern([row])
+    centre = check_common_centroid(pattern, PITCH_X, PITCH_X)
+    assert all(centroid(pattern, letter, PITCH_X, PITCH_X) == centre for letter in counts)
+
+
+@pytest.mark.parametrize("counts", [{"A": 1, "B": 1}, {"A": 1, "B": 3}, {"A": 1, "B": 1, "C": 2}])
+def test_ratio_set_without_a_row_raises(counts):
+    with pytest.raises(PatternError, match="no common-centroid placement"):
+        common_centroid_row(counts)
+
+
+@pytest.mark.parametrize("text", ["ABBA/BAAB", "AB/BA", "DABBAD/DBAABD", "BAAB/ABBA",
+                                  "CBABC/BCACB", "ABAB/BABA", "AABB/BBAA", "ABBA/ABBA"])
+def test_two_row_pattern_is_exact_at_drawn_pitches(text):
+    pattern = Pattern.parse(text)
+    centre = check_common_centroid(pattern, PITCH_X, PITCH_Y)
+    assert centre == (pattern.columns * PITCH_X // 2, PITCH_Y)
+    assert all(centroid(pattern, letter, PITCH_X, PITCH_Y) == centre for letter in pattern.letters())
+
+
+@pytest.mark.parametrize("text", ["ABAB/ABAB", "AAAA/BBBB", "AABB/AABB"])
+def test_two_row_pattern_off_centre_rejected(text):
+    with pytest.raises(PatternError, match="not common-centroid"):
+        check_common_centroid(Pattern.parse(text), PITCH_X, PITCH_Y)
+
+
+# counts, rows, pattern, width of 2000 nm drawn
+PLACED = [
+    ({"A": 1, "B": 1},          1, "DABBAD",          1000),
+    ({"A": 1, "B": 4},          1, "DBBABBD",         2000),
+    ({"A": 4, "B": 1},          1, "DAABAAD",         2000),
+    ({"A": 3, "B": 3},          1, "DABABABBABABAD",  1000),
+    ({"A": 3, "B": 3, "C": 1},  1, None,              2000),
+    ({"A": 1, "B": 1},          2, "DABD/DBAD",       1000),
+    ({"A": 2, "B": 2},          2, "DABD/DBAD",       2000),
+    ({"A": 4, "B": 4},          2, "DBAABD/DABBAD",   2000),
+    ({"A": 3, "B": 3},          2, "DABABABD/DBABABAD", 1000),
+    ({"A": 1, "B": 2, "C": 2},  2, "DCBABCD/DBCACBD", 1000),
+]
+
+
+@pytest.mark.parametrize("counts, rows, text, width", PLACED)
+def test_place_units_halves_only_without_placement(counts, rows, text, width):
+    swap = {"B": "C", "C": "B"} if "C" in counts else {"A": "B", "B": "A"}
+    pattern, drawn = place_units(counts, rows, 1, 2000, swap)
+    assert drawn == width
+    if text is not None:
+        assert str(pattern) == text
+    scale = 2000 // width
+    assert pattern.counts() == {letter: scale * units for letter, units in counts.items()}
+    pitch_y = PITCH_X if rows == 1 else row_pitch(drawn, len(counts))
+    check_common_centroid(pattern, PITCH_X, pitch_y)
+
+
+@pytest.mark.parametrize("swap", [{"A": "B", "B": "A"}, {"B": "C", "C": "B"}])
+def test_turned_rows_swap_letters(swap):
+    counts = {"A": 4, "B": 4} if "A" in swap else {"A": 2, "B": 4, "C": 4}
+    upper, lower = unit_pattern(counts, rows=2, dummies=0, swap=swap).rows
+    assert upper == "".join(swap.get(letter, letter) for letter in reversed(lower))
+
+
+def test_turned_rows_fall_back_to_the_grid():
+    # B and C differ in count, so no turned pair of rows exists
+    pattern = unit_pattern({"A": 2, "B": 2, "C": 4}, rows=2, dummies=0, swap={"B": "C", "C": "B"})
+    assert pattern == common_centroid_grid({"A": 2, "B": 2, "C": 4}, 2, dummies=0)
+
+
+@pytest.mark.parametrize("width, drawn", [(840, 420), (850, 425), (1000, 500)])
+def test_halving_at_the_least_width(width, drawn):
+    assert place_units({"A": 1, "B": 1}, 1, 1, width)[1] == drawn
+
+
+@pytest.mark.parametrize("width", [830, 845, 1005])
+def test_halving_below_the_least_width_raises(width):
+    with pytest.raises(PatternError) as raised:
+        place_units({"A": 1, "B": 1}, 1, 1, width)
+    assert "1:1" in str(raised.value) and str(width) in str(raised.value)
+
+
+@pytest.mark.parametrize("counts, rows, dummies", [
+    ({},                 1, 1),
+    (None,               1, 1),
+    ([("A", 1)],         1, 1),
+    ({"A": 0, "B": 1},   1, 1),
+    ({"A": 1.5, "B": 2}, 1, 1),
+    ({"A": True, "B": 2}, 1, 1),
+    ({"A": 1, "B": 4},   0, 1),
+    ({"A": 1, "B": 4},   3, 1),
+    ({"A": 1, "B": 4},   1.0, 1),
+    ({"A": 1, "B": 4},   None, 1),
+    ({"A": 1, "B": 4},   1, -1),
+    ({"A": 1, "B": 4},   2, 1.0),
+])
+def test_place_units_bad_input_raises(counts, rows, dummies):
+    with pytest.raises(PatternError):
+        place_units(counts, rows, dummies, 2000)
+    with pytest.raises(PatternError):
+        unit_pattern(counts, rows, dummies)

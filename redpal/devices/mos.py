@@ -112,7 +112,7 @@ def _gate_contact(cell, centre_x, bar):
 
 
 def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, down_net,
-             dummy_sides=None):
+             dummy_sides=None, bus_pitch=BUS_PITCH):
     """Draw one row of fingers into cell, origin at the diffusion's lower left.
 
     kind: "nfet_01v8" or "pfet_01v8"
@@ -125,6 +125,7 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
     down_net: the net whose regions run to a met1 bus below the row
     dummy_sides: "left" and "right" to the side where that end's dummy
         gates are contacted (default "down")
+    bus_pitch: of the met2 buses above the row (nm), at least the default
 
     The up gate bar leaves on the left and the down gate bar on the right,
     each ending in a met1 pad. Returns a Row whose ports are the buses and
@@ -133,8 +134,9 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
 
     Raises DeviceError for a bad size, a region count that does not match
     the gates, a dummy finger inside the row, a gate net without a side or
-    two nets on one side, a dummy end contacted on its gate bar's side, and
-    a region net that is neither the down net nor an up net.
+    two nets on one side, a dummy end contacted on its gate bar's side, a
+    region net that is neither the down net nor an up net, and a bus pitch
+    below the default or off the grid.
     """
     device = check_size(kind, width, length, 1)
     if len(regions) != len(gates) + 1:
@@ -162,6 +164,10 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
         raise DeviceError("left dummies cannot be contacted up: the up gate bar leaves on the left")
     if last < len(gates) - 1 and DOWN in sides.values() and dummy_sides["right"] == DOWN:
         raise DeviceError("right dummies cannot be contacted down: the down gate bar leaves on the right")
+
+    if (isinstance(bus_pitch, bool) or not isinstance(bus_pitch, int) or bus_pitch < BUS_PITCH
+            or bus_pitch % 5):
+        raise DeviceError(f"bus pitch must be at least {BUS_PITCH} nm on the 5 nm grid, got {bus_pitch!r}")
 
     known = set(up_nets) | {down_net}
     for net in regions:
@@ -193,7 +199,7 @@ def draw_row(cell, kind, width, length, gates, regions, gate_sides, up_nets, dow
     # up buses on met2, down bus on met1
     bus_y = {}
     for level, net in enumerate(up_nets):
-        bottom = width + BUS_FIRST + level * BUS_PITCH
+        bottom = width + BUS_FIRST + level * bus_pitch
         bus_y[net] = (bottom, bottom + BUS_HEIGHT)
     # Up buses all span the same strips, so matched drains carry equal met2
     up_span = [centre for net in up_nets for centre, _, _ in strips.get(net, [])]

@@ -1,4 +1,5 @@
 # ----------------------------------------------------------------------
 # primitives  matched devices and arrays for analog blocks
 # ----------------------------------------------------------------------
+from redpal.primitives.mirror import current_mirror  # noqa: F401
 from redpal.primitives.pair import diff_pair, placement  # noqa: F401

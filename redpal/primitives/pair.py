@@ -2,64 +2,74 @@
 # pair.py     common-centroid differential pair with dummies
 # ----------------------------------------------------------------------
 from redpal import cells, place
-from redpal.devices.mos import DOWN, REGION, UP, check_size, draw_row
+from redpal.devices.mos import DOWN, UP, check_size
 from redpal.guard_ring import ring_around
+from redpal.primitives.rows import (
+    check_rows,
+    draw_units,
+    end_dummies,
+    place_units,
+    row_pitch,
+    unit_pattern,
+    unit_pitch,
+)
 
-FINGERS_PER_UNIT = 2
 UNITS            = 2
 DUMMIES          = 1
 
+# Lower row as the one-row pair draws it, upper row with A and B exchanged
+ORDERS           = (["da", "db"], ["db", "da"])
+SIDES            = ({"ga": UP, "gb": DOWN}, {"gb": UP, "ga": DOWN})
+LINKS            = {"da": [("left", 0)], "db": [("right", 0)]}
+DRAINS           = {"A": "da", "B": "db"}
+GATES            = {"A": "ga", "B": "gb"}
+SWAP             = {"A": "B", "B": "A"}
 
-def unit_pitch(length):
-    """Pitch of one pair unit of two fingers around a drain (nm), for a gate length (nm)."""
-    return FINGERS_PER_UNIT * (length + REGION)
 
+def pair_pattern(units, dummies=DUMMIES, rows=1):
+    """Default pattern of units A and B each in one row or two, dummies at each row end.
 
-def pair_pattern(units, dummies=DUMMIES):
-    """Default one-row pattern of units A and B each, with dummies at both ends.
-
-    Raises PatternError for a count with no one-row common centroid.
+    Raises PatternError for a count with no common centroid in those rows.
     """
-    return place.common_centroid_row({"A": units, "B": units}, dummies=dummies)
+    return unit_pattern({"A": units, "B": units}, rows, dummies, SWAP)
 
 
-def _end_dummies(row):
-    return len(row) - len(row.lstrip(place.DUMMY)), len(row) - len(row.rstrip(place.DUMMY))
-
-
-def _pair_pattern(pattern, units, dummies):
-    """Return the pattern to draw, refusing one that units or dummies contradict."""
+def _pair_pattern(pattern, units, dummies, rows, width):
+    """Return the pattern to draw and its finger width, refusing contradictions."""
     if pattern is None:
-        return pair_pattern(UNITS if units is None else units,
-                            DUMMIES if dummies is None else dummies)
+        return place_units({"A": UNITS if units is None else units,
+                            "B": UNITS if units is None else units},
+                           1 if rows is None else rows,
+                           DUMMIES if dummies is None else dummies, width, SWAP)
 
     if isinstance(pattern, str):
         pattern = place.Pattern.parse(pattern)
     elif not isinstance(pattern, place.Pattern):
         raise place.PatternError(f"pattern must be a Pattern or its string, got {pattern!r}")
-    if pattern.row_count != 1:
-        raise place.PatternError(f"diff_pair draws one row of units, got {pattern.row_count} rows in '{pattern}'")
+    check_rows(pattern, "diff_pair")
     if set(pattern.letters()) != {"A", "B"}:
         raise place.PatternError(f"diff_pair needs units of A and B only, got '{pattern}'")
 
-    row = pattern.rows[0]
-    if place.DUMMY in row.strip(place.DUMMY):
-        raise place.PatternError(f"dummy units may stand only at the ends of '{pattern}'")
+    if rows is not None and rows != pattern.row_count:
+        raise place.PatternError(
+            f"rows={rows!r} disagrees with pattern '{pattern}', which has "
+            f"{pattern.row_count} rows; give one or the other")
     counts = pattern.counts()
     if units is not None and counts != {"A": units, "B": units}:
         raise place.PatternError(
             f"units={units!r} disagrees with pattern '{pattern}', which holds "
             f"{counts['A']} A and {counts['B']} B units; give one or the other")
-    if dummies is not None and _end_dummies(row) != (dummies, dummies):
-        left, right = _end_dummies(row)
+    ends = {end_dummies(row) for row in pattern.rows}
+    if dummies is not None and ends != {(dummies, dummies)}:
+        left, right = end_dummies(pattern.rows[0])
         raise place.PatternError(
             f"dummies={dummies!r} disagrees with pattern '{pattern}', which has "
-            f"{left} and {right} dummy units at its ends; give one or the other")
-    return pattern
+            f"{left} and {right} dummy units at the ends of its first row; give one or the other")
+    return pattern, width
 
 
 def diff_pair(layout, kind="nfet_01v8", width=1000, length=150, units=None, dummies=None,
-              pattern=None):
+              pattern=None, rows=None):
     """Two matched devices A and B sharing the source s, in common centroid.
 
     layout: the klayout.db.Layout to draw into
@@ -67,51 +77,54 @@ def diff_pair(layout, kind="nfet_01v8", width=1000, length=150, units=None, dumm
     width: of one finger (nm)
     length: of the gate (nm)
     units: units per device, default 2; a unit is two fingers around one drain
-    dummies: dummy units at each end of the row, default 1
-    pattern: one row of A, B and end dummies D, as a place.Pattern or its
-        string such as "DABBAD", in place of units and dummies
+    dummies: dummy units at each end of every row, default 1
+    pattern: one or two rows of A, B and end dummies D, as a place.Pattern
+        or its string such as "DABBAD" or "DABBAD/DBAABD", in place of
+        units, dummies and rows
+    rows: rows of units, 1 (default) or 2
+
+    An odd units count has no common centroid in one row or two, so it is
+    drawn as twice as many units of half the finger width (DR-30). Two rows
+    share one ring. The upper row is the lower turned half a turn with A and
+    B exchanged, so da, db, ga and gb each carry one bus or bar of each kind.
 
     Ports: da and db (met2 buses), ga and gb (met1 pads), s (met1 bus) and
-    b (met1 ring bar). Returns (cell, ports). placement() gives the record.
+    b (met1 ring bar), all on the lower row. Returns (cell, ports).
+    placement() gives the record, whose row pitch is the distance between
+    the two rows' diffusions (nm).
 
-    Raises PatternError for a count with no one-row common centroid, a
-    pattern that is not one row of A, B and end dummies or fails the exact
-    centroid test, and units or dummies that disagree with a pattern given
-    beside them. Raises DeviceError for a bad kind or size and CellError
-    for a taken cell name. Nothing is drawn when it raises.
+    Raises PatternError for bad units, dummies or rows, for an odd count
+    whose width does not halve to a legal width on the 5 nm grid, for a
+    pattern that is not one or two rows of A, B and end dummies or fails
+    the exact centroid test at the drawn pitches, and for units, dummies
+    or rows that disagree with a pattern given beside them. Raises
+    DeviceError for a bad kind or size and CellError for a taken cell
+    name. Nothing is drawn when it raises.
     """
     device = check_size(kind, width, length, 1)
-    pattern = _pair_pattern(pattern, units, dummies)
-    place.check_common_centroid(pattern, unit_pitch(length), unit_pitch(length))
+    pattern, width = _pair_pattern(pattern, units, dummies, rows, width)
+    check_size(kind, width, length, 1)
+    pitch_y = unit_pitch(length) if pattern.row_count == 1 else row_pitch(width, len(ORDERS[0]))
+    place.check_common_centroid(pattern, unit_pitch(length), pitch_y)
 
     name = f"diff_pair_{kind}_w{width}_l{length}_{str(pattern).replace('/', '_')}"
     found = cells.cached(layout, name)
     if found is not None:
         return found
 
-    gates, regions = [], ["s"]
-    for letter in pattern.rows[0]:
-        if letter == place.DUMMY:
-            gates += [None, None]
-            regions += ["s", "s"]
-        else:
-            gate = "g" + letter.lower()
-            gates += [gate, gate]
-            regions += ["d" + letter.lower(), "s"]
-
     def draw(cell):
-        drawn = draw_row(cell, kind, width, length, gates, regions, {"ga": UP, "gb": DOWN},
-                         ["da", "db"], "s", {"left": DOWN, "right": UP})
+        drawn = draw_units(cell, kind, width, length, pattern, DRAINS, GATES, ORDERS, SIDES,
+                           {"left": DOWN, "right": UP}, LINKS)
         ports = dict(drawn.ports)
         ports["b"] = ring_around(cell, device.ring, drawn.dummy_pads)
-        return ports, place.Placement(pattern, unit_pitch(length), unit_pitch(length))
+        return ports, place.Placement(pattern, unit_pitch(length), pitch_y)
 
     return cells.create(layout, name, draw)
 
 
 def placement(layout, cell):
-    """The placement record of a pair that diff_pair drew in this layout.
+    """The placement record of a cell that diff_pair or current_mirror drew in this layout.
 
     Raises CellError for any other cell.
     """
-    return cells.record(layout, cell, "diff_pair")
+    return cells.record(layout, cell, "diff_pair or current_mirror")
