@@ -54,7 +54,7 @@ Architecture and what covers it in this tree.
      - DACs stay out of the mixer benches. The current row moves to the short
        ``supply`` bench on the top, gain stays on the core, and every CI run is
        counted in a budget.
-     - ``signoff/budget.md`` counts the runs that exist, 95.4 CPU minutes,
+     - ``signoff/budget.md`` counts the runs that exist, 96.5 CPU minutes,
        of which the IIP3 corners and their fault rerun take 67.9. Pending
        row ``plan:budget`` for the benches that do not fit yet.
    * - DR-2
@@ -216,7 +216,7 @@ Architecture and what covers it in this tree.
      - blocks release
      - DR-17, noise counted at its own measured rate, and the counted
        budget.
-     - ``signoff/budget.md`` counts the runs that exist, 95.4 CPU minutes,
+     - ``signoff/budget.md`` counts the runs that exist, 96.5 CPU minutes,
        of which the IIP3 corners and their fault rerun take 67.9. Pending
        row ``plan:budget`` for the benches that do not fit yet.
    * - DR-19
@@ -393,12 +393,24 @@ pending row.
      - breaks an acceptance item
      - Bits are found from the drawn wiring by connectivity extraction and
        compared with the record, and the DAC fault is planted in the wiring.
-     - not built yet
-     - ``plan:dac:check:centroids`` and ``plan:dac:faults:msb_out_of_centroid``
+     - partly built
+     - ``unit_array`` labels each unit's traced port by its position.
+       ``tests/test_unit_array.py`` traces every unit of ``array_nfet_8x8``
+       to its letter's pin with KLayout's connectivity extraction, and finds
+       a unit moved to the other bus in a wired row whose record is
+       unchanged. The check and the fault stay pending,
+       ``plan:dac:check:centroids`` and ``plan:dac:faults:msb_out_of_centroid``.
    * - DR-30
      - Odd unit counts have no centroid in one row or two. One unit per side
        has none in any grid, and a 1:1:2 mirror fails the same way.
      - costs a redesign
      - An odd count is drawn as twice as many half-width units.
-     - not built yet
-     - ``plan:library:odd_units``
+     - built
+     - ``redpal.primitives.rows.place_units`` doubles every count at half the
+       finger width where counts with an odd member have no placement.
+       ``tests/test_place.py``, ``tests/test_devices.py`` and
+       ``tests/test_mirror.py`` draw 1:1, 1:3 and pairs of 1, 3 and 5 units
+       a side in one row and two, check the drawn finger width and the exact
+       centroid at the drawn pitches, and refuse widths that do not halve to
+       420 nm on the 5 nm grid. The gallery cell ``pair_nfet_odd`` signs off
+       three units a side as six.

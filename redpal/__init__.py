@@ -26,6 +26,7 @@ from redpal.primitives import (  # noqa: F401
     ArrayError,
     ArrayPlacement,
     array_placement,
+    current_mirror,
     diff_pair,
     placement,
     read_placement,

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # primitives  matched devices and arrays for analog blocks
 # ----------------------------------------------------------------------
+from redpal.primitives.mirror import current_mirror  # noqa: F401
 from redpal.primitives.pair import diff_pair, placement  # noqa: F401
 from redpal.primitives.array import (  # noqa: F401
     ArrayError,

@@ -34,6 +34,7 @@ the table below.
 | `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
 | `make unit` | pytest alone |
 | `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
+| `make bench-library` | times `redpal` against the kit's Magic nfet generator on one unit, a 64 x 64 unit array and a 16-finger pair, outside CI, about 9 CPU seconds |
 
 ## 2. Tools the project needs
 
@@ -58,6 +59,7 @@ Every output lands in `build/`, which is never committed.
 | Path | Contents |
 |---|---|
 | `build/gds/CELL.gds` | one GDS per gallery cell, pins and labels on metal in the top cell |
+| `build/gds/array_nfet_8x8.json` | the placement record of the gallery's unit array, beside its GDS |
 | `build/signoff/NAME/report.json` | the verdict, figures and items of a sign-off run |
 | `build/signoff/NAME/spec/table.md` | the specification table of the run |
 
@@ -76,9 +78,15 @@ schematic of the same name in `gallery/`.
 | `pfet_f6` | `pfet_01v8`, six fingers of 2 um by 0.15 um, one dummy finger at each end |
 | `pair_nfet` | NMOS pair in pattern DABBAD, units of two 2 um by 0.5 um fingers, inside a block ring |
 | `pair_pfet` | PMOS pair in pattern DABABBABAD, units of two 5 um by 1 um fingers |
+| `pair_nfet_rows` | NMOS pair in two rows, pattern DABBAD/DBAABD, units of two 2 um by 0.5 um fingers |
+| `pair_nfet_odd` | NMOS pair of three units a side drawn as six, pattern DABABABBABABAD, units of two 1 um by 0.5 um fingers |
+| `mirror_nfet_1to4` | NMOS current mirror 1:4, pattern DBBABBD, units of two 2 um by 0.5 um fingers |
+| `mirror_pfet_122` | PMOS current mirror 1:2:2 in two rows drawn as 2:4:4, pattern DCBABCD/DBCACBD, units of two 2 um by 1 um fingers |
+| `array_nfet_8x8` | 8 x 8 `nfet_01v8` units of 0.42 um by 0.15 um in their rings, drains wired by letter A, B, C and E, inside a ring of 36 dummy units |
 
 Each device sits in its own guard ring. The gallery's rows bound each cell's
-area and the wiring capacitance imbalance of each pair's drains and gates.
+area, the wiring capacitance imbalance of each pair's drains and gates and
+that of the 1:2:2 mirror's two outputs.
 The planted fault `drop_pair_ring` removes the pair's own ring and must be
 caught by `checks/guard_rings.py`.
 
@@ -118,6 +126,22 @@ where a unit is two fingers around one drain, and `dummies` counts the
 dummy fingers or units at each end. A pair can be given a `pattern` such as
 `"DABBAD"` in place of `units` and `dummies`.
 
+A pair or a mirror is drawn in two rows with `rows=2` or with a pattern of
+two rows such as `"DABBAD/DBAABD"`. The upper row is the lower row turned
+half a turn with the matched nets exchanged. A count with an odd member and
+no common centroid, such as three units a side or a 1:1 mirror, is drawn as
+twice as many units of half the finger width. `current_mirror` takes
+`ratios` such as `(1, 4)` or `"1:2:2"`, the units of the reference and of
+each output. In its pattern A is the reference and B, C, E and on are the
+outputs, since D marks a dummy.
+
+`unit_array` places one unit cell, as a generator returns it, on a fixed
+pitch inside a ring of dummy units. A `pattern` gives each unit a letter.
+It returns every port of every unit as `P_c_r`, with column and row counted
+from the lower left and the ring included. Its `label` port carries that
+name as text, so that connectivity extraction can trace each unit, and
+`write_placement` stores the record beside the GDS.
+
 Each generator returns the cell and a dictionary of ports. A port holds its
 net name, its metal and its box in the cell's own coordinates. `insert`
 moves the ports with the instance and puts its `prefix` before every name,
@@ -128,6 +152,8 @@ table lists the ports of each generator.
 |---|---|
 | `nfet_01v8`, `pfet_01v8` | `d` drain bus on met2, `g` gate pad on met1, `s` source bus on met1, `b` ring bar on met1 |
 | `diff_pair` | `da`, `db` drain buses on met2, `ga`, `gb` gate pads on met1, `s` shared source bus on met1, `b` ring bar on met1 |
+| `current_mirror` | `dr` reference drain and shared gate bus on met2, `d1`, `d2` and on output buses on met2, `s` shared source bus on met1, `b` ring bar on met1 |
+| `unit_array` | every port P of the unit or dummy at column c and row r as `P_c_r`, the labelled port with a text of its name |
 | `block_ring` | one port, the ring's bottom bar on met1 |
 
 A generator draws a cell once per layout and parameter set, and a second
@@ -153,9 +179,27 @@ The table lists the modules of the `redpal` package.
 | `redpal.devices` | `nfet_01v8` and `pfet_01v8` of any legal W, L and finger count, with dummy fingers |
 | `redpal.guard_ring` | closed p+ and n+ tap rings, strapped in li1 and met1 |
 | `redpal.place` | letter patterns, exact common centroids, placement records |
-| `redpal.primitives` | `diff_pair` and its placement record |
+| `redpal.primitives` | `diff_pair` and `current_mirror` in one row of units or two, `unit_array`, and their placement records |
 | `redpal.cells` | the cells each generator drew, per layout |
 | `redpal.views` | ports, top cells with block rings, pin shapes, labels and GDS output |
+
+`make bench-library` draws the same devices with `redpal` and with the kit's
+Magic generator `sky130::sky130_fd_pr__nfet_01v8_draw` in one run. The table
+gives the CPU seconds per drawing of its second run on this machine. The
+`redpal` time is the mean of 20 drawings in one process, without its import.
+The Magic time is the difference between runs of 50 and 10 drawings divided
+by 40, which removes Magic's start-up.
+
+| Case | `redpal` (CPU s) | Magic (CPU s) | Magic over `redpal` |
+|---|---|---|---|
+| one nfet unit | 0.0009 | 0.0154 | 17.3 |
+| 16-finger pair | 0.0049 | 0.0300 | 6.1 |
+| 64 x 64 unit array with its dummy ring | 0.0764 | 0.0141 | 0.18 |
+
+The comparison is not like for like. Magic's pair is one 16-finger device,
+since its generator draws no common-centroid pair with dummies, and its array
+is one arrayed placement at its own unit's size with no labels, while
+`unit_array` builds 17,424 ports and 4,356 labels in Python.
 
 ## 7. Own checks and tests
 
@@ -169,7 +213,11 @@ from a multitone run, and `blocks/mixer/study/gm_fit.py` fits the Gm stage's
 third-order term. The tests in `tests/` cover these, the rule
 read-back from the kit's Magic technology file and KLayout deck, the
 placement code, the generators, the refused inputs, the usage example of
-section 5, the IIP3 post script against hand values and ngspice, the
+section 5, each drawn unit's nets read back by connectivity against the
+placement record, the unit array's record against its drawn instances and
+the trace of each unit to its net by KLayout's connectivity extraction, the
+library benchmark's shape counts and failed Magic runs, the IIP3 post
+script against hand values and ngspice, the
 bandwidth post script against RC poles of known frequency, the Gm
 stage fit, and the `conv` bench's measurement on a stand-in core of known
 gain and phase. `signoff/budget.md` counts the CPU minutes of every CI run.

@@ -18,8 +18,8 @@ corners. Each fault run reruns the row it targets at that row's corners.
 
 | Run | Cell | Corners | Length each | Rate (CPU s/us) | CPU min |
 |---|---|---|---|---|---|
-| pytest, with the IIP3 decks and the conv stand-in | none | none | fixed decks | not a rate | 1.0 |
-| gallery sign-off | seven primitives | none | DRC, LVS, extraction, two capacitance benches | not a rate | 0.2 |
+| pytest, with the IIP3 decks and the conv stand-in | none | none | fixed decks | not a rate | 1.9 |
+| gallery sign-off | twelve primitives | none | DRC, LVS, extraction, four capacitance benches | not a rate | 0.4 |
 | `conv` | mixer_core | 3 | 15 us, 0.3 ns cap | 5.8 | 4.4 |
 | `bw` | mixer_core | 3 | 25 us, 0.3 ns cap | 6.1 | 7.6 |
 | `iip3`, -25 dBm | mixer_core | 3 | 105 us, 0.3 ns cap | 5.6 | 29.2 |
@@ -28,11 +28,13 @@ corners. Each fault run reruns the row it targets at that row's corners.
 | fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 4.7 | 7.1 |
 | fault `aux_half_width`, reruns `iip3` | mixer_core | `tt` | both levels, 105 us each | 6.9 | 24.2 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 95.4 |
+| total | | | | | 96.5 |
 
 The `iip3` rows split the 2620 CPU s that the bench took over its three
 corners, of which the `tt` run with both levels took 1453 s in the fault's
-own run. The rest of the 100 CPU minutes, about 4.6, cannot hold the
+own run. The pytest and gallery rows are the user and system time of `make
+unit` and `make gallery` on this machine. The rest of the 100 CPU minutes,
+about 3.5, cannot hold the
 `supply` and `noise` benches, the extraction of the drawn blocks or the DAC.
 The second IIP3 level at `ss_hot` and `ff_cold` already runs outside CI for
 this reason, and the pending row `plan:budget` names what must change before
