@@ -33,7 +33,11 @@ corners. Each fault run reruns the row it targets at that row's corners.
 The `iip3` rows split the 2620 CPU s that the bench took over its three
 corners, of which the `tt` run with both levels took 1453 s in the fault's
 own run. The pytest and gallery rows are the user and system time of `make
-unit` and `make gallery` on this machine. The rest of the 100 CPU minutes,
+unit` and `make gallery` on this machine. The whole `.ci/run` of the commit
+that added the `iip3` and `bw` benches took 97.9 CPU minutes of user time on
+a fresh clone (`time bash .ci/run`, with other simulations sharing the
+machine), of which 96.0 in the mixer run, against 93.3 counted for it here
+before the gallery and pytest rows grew. The rest of the 100 CPU minutes,
 about 3.5, cannot hold the
 `supply` and `noise` benches, the extraction of the drawn blocks or the DAC.
 The second IIP3 level at `ss_hot` and `ff_cold` already runs outside CI for
