@@ -183,8 +183,8 @@ def common_centroid_row(counts, dummies=1):
     Raises PatternError for a bad count and for counts with no placement
     in one row, such as two odd counts.
     """
-    counts = _check_counts(counts)
-    _check_whole(dummies, "dummies", least=0)
+    counts = check_counts(counts)
+    check_whole(dummies, "dummies", least=0)
 
     units = _centred_sequence(counts, 1, sum(counts.values()))
     pad = DUMMY * dummies
@@ -201,9 +201,9 @@ def common_centroid_grid(counts, rows, dummies=1):
     Raises PatternError for a bad count, counts that do not fill the rows,
     counts with no placement, and a search too large to decide.
     """
-    counts = _check_counts(counts)
-    _check_whole(rows, "rows", least=1)
-    _check_whole(dummies, "dummies", least=0)
+    counts = check_counts(counts)
+    check_whole(rows, "rows", least=1)
+    check_whole(dummies, "dummies", least=0)
 
     total = sum(counts.values())
     if total % rows:
@@ -211,11 +211,32 @@ def common_centroid_grid(counts, rows, dummies=1):
     columns = total // rows
 
     units = _centred_sequence(counts, rows, columns)
+    return ringed(Pattern([units[start:start + columns] for start in range(0, total, columns)]),
+                  dummies)
+
+
+def ringed(pattern, dummies):
+    """Return the pattern inside a ring of dummy units `dummies` wide.
+
+    Raises PatternError for a bad pattern or ring width.
+    """
+    _check_pattern(pattern)
+    check_whole(dummies, "dummies", least=0)
     pad = DUMMY * dummies
-    ring = [DUMMY * (columns + 2 * dummies)] * dummies
-    body = [pad + units[start:start + columns] + pad
-            for start in range(0, total, columns)]
-    return Pattern(ring + body + ring)
+    ring = [DUMMY * (pattern.columns + 2 * dummies)] * dummies
+    return Pattern(ring + [pad + row + pad for row in pattern.rows] + ring)
+
+
+def as_pattern(value):
+    """Return a Pattern given as itself or as its string, such as "DABBAD/DBAABD".
+
+    Raises PatternError for anything else and for a malformed string.
+    """
+    if isinstance(value, str):
+        return Pattern.parse(value)
+    if not isinstance(value, Pattern):
+        raise PatternError(f"pattern must be a Pattern or its string, got {value!r}")
+    return value
 
 
 def interdigitated_row(counts, dummies=1):
@@ -226,8 +247,8 @@ def interdigitated_row(counts, dummies=1):
 
     Raises PatternError for a bad count.
     """
-    counts = _check_counts(counts)
-    _check_whole(dummies, "dummies", least=0)
+    counts = check_counts(counts)
+    check_whole(dummies, "dummies", least=0)
 
     pad = DUMMY * dummies
     return Pattern([pad + _spread(counts) + pad])
@@ -629,14 +650,15 @@ def _is_int(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def _check_whole(value, name, least):
+def check_whole(value, name, least):
+    """Refuse a value that is not an integer of at least `least`, naming it."""
     if not _is_int(value) or value < least:
         raise PatternError(f"{name} must be an integer of at least {least}, not {value!r}")
 
 
 def _check_pitches(pitch_x, pitch_y):
     for name, value in (("pitch_x", pitch_x), ("pitch_y", pitch_y)):
-        _check_whole(value, name, least=1)
+        check_whole(value, name, least=1)
 
 
 def _check_pattern(pattern):
@@ -649,15 +671,15 @@ def _check_letter(letter):
         raise PatternError(f"a unit letter is one of A to Z, not {letter!r}")
 
 
-def _check_counts(counts):
-    """Return the counts in letter order, or raise on a bad entry."""
+def check_counts(counts):
+    """Return the counts in letter order, or raise PatternError on a bad entry."""
     if not isinstance(counts, dict) or not counts:
         raise PatternError(f"counts must be a non-empty dict of letter to units, not {counts!r}")
     for letter, units in counts.items():
         _check_letter(letter)
         if letter == DUMMY:
             raise PatternError(f"{DUMMY} is the dummy letter and cannot name a device")
-        _check_whole(units, f"count of {letter}", least=1)
+        check_whole(units, f"count of {letter}", least=1)
     return {letter: counts[letter] for letter in sorted(counts)}
 
 

@@ -215,10 +215,7 @@ def _array_pattern(pattern, columns, rows):
             raise ArrayError("give a pattern, or both columns and rows")
         return place.Pattern(["A" * columns] * rows)
 
-    if isinstance(pattern, str):
-        pattern = place.Pattern.parse(pattern)
-    elif not isinstance(pattern, place.Pattern):
-        raise place.PatternError(f"pattern must be a Pattern or its string, got {pattern!r}")
+    pattern = place.as_pattern(pattern)
     for name, value, held in (("columns", columns, pattern.columns),
                               ("rows", rows, pattern.row_count)):
         if value is not None and value != held:
@@ -226,13 +223,6 @@ def _array_pattern(pattern, columns, rows):
                 f"{name}={value} disagrees with pattern '{pattern}', which holds "
                 f"{pattern.columns} columns of {pattern.row_count} rows; give one or the other")
     return pattern
-
-
-def _ringed(pattern, dummies):
-    """The pattern inside a ring of dummy units `dummies` wide."""
-    pad = place.DUMMY * dummies
-    ring = [place.DUMMY * (pattern.columns + 2 * dummies)] * dummies
-    return place.Pattern(ring + [pad + row + pad for row in pattern.rows] + ring)
 
 
 # ----------------------------------------------------------------------
@@ -315,7 +305,7 @@ def unit_array(layout, unit, pitch_x, pitch_y, pattern=None, columns=None, rows=
     _check_pitch(pitch_x, pitch_y, [("unit", unit_cell), ("dummy", dummy_cell)])
     if not _is_int(dummies) or dummies < 1:
         raise ArrayError(f"dummies must be a ring width of at least 1 unit, got {dummies!r}")
-    grid = _ringed(_array_pattern(pattern, columns, rows), dummies)
+    grid = place.ringed(_array_pattern(pattern, columns, rows), dummies)
 
     key = f"{grid}|{pitch_x}|{pitch_y}|{dummy_cell.name}|{label}"
     digest = hashlib.sha1(key.encode()).hexdigest()[:10]

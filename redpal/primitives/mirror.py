@@ -62,10 +62,7 @@ def _mirror_pattern(pattern, ratios, rows, dummies, width):
         return place_units(counts, 1 if rows is None else rows,
                            DUMMIES if dummies is None else dummies, width, _swap(len(counts) - 1))
 
-    if isinstance(pattern, str):
-        pattern = place.Pattern.parse(pattern)
-    elif not isinstance(pattern, place.Pattern):
-        raise place.PatternError(f"pattern must be a Pattern or its string, got {pattern!r}")
+    pattern = place.as_pattern(pattern)
     check_rows(pattern, "current_mirror")
     letters = pattern.letters()
     if len(letters) < 2 or "".join(letters) != LETTERS[:len(letters)]:

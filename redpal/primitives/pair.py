@@ -42,10 +42,7 @@ def _pair_pattern(pattern, units, dummies, rows, width):
                            1 if rows is None else rows,
                            DUMMIES if dummies is None else dummies, width, SWAP)
 
-    if isinstance(pattern, str):
-        pattern = place.Pattern.parse(pattern)
-    elif not isinstance(pattern, place.Pattern):
-        raise place.PatternError(f"pattern must be a Pattern or its string, got {pattern!r}")
+    pattern = place.as_pattern(pattern)
     check_rows(pattern, "diff_pair")
     if set(pattern.letters()) != {"A", "B"}:
         raise place.PatternError(f"diff_pair needs units of A and B only, got '{pattern}'")

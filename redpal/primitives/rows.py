@@ -68,18 +68,6 @@ def row_pitch(width, buses):
 # ----------------------------------------------------------------------
 
 
-def _whole(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise place.PatternError(f"{name} must be an integer of at least {least}, not {value!r}")
-
-
-def _check_counts(counts):
-    if not isinstance(counts, dict) or not counts:
-        raise place.PatternError(f"counts must be a non-empty dict of letter to units, not {counts!r}")
-    for letter, units in counts.items():
-        _whole(units, f"count of {letter}", least=1)
-
-
 def _check_row_count(rows):
     if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= MOST_ROWS:
         raise place.PatternError(f"rows must be 1 or 2, not {rows!r}")
@@ -124,9 +112,9 @@ def unit_pattern(counts, rows=1, dummies=1, swap=None):
     Raises PatternError for bad counts, rows or dummies and for counts
     with no placement in those rows.
     """
-    _check_counts(counts)
+    place.check_counts(counts)
     _check_row_count(rows)
-    _whole(dummies, "dummies", least=0)
+    place.check_whole(dummies, "dummies", least=0)
     if rows == 1:
         return place.common_centroid_row(counts, dummies=dummies)
 
@@ -153,9 +141,9 @@ def place_units(counts, rows, dummies, width, swap=None):
     dummies, and for counts that have no placement even when doubled or
     whose width does not halve to a legal width on the 5 nm grid.
     """
-    _check_counts(counts)
+    place.check_counts(counts)
     _check_row_count(rows)
-    _whole(dummies, "dummies", least=0)
+    place.check_whole(dummies, "dummies", least=0)
 
     try:
         return unit_pattern(counts, rows, dummies, swap), width
