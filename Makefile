@@ -13,7 +13,7 @@ GDS       := $(GALLERY:%=build/gds/%.gds)
 LIBRARY   := $(wildcard redpal/*.py redpal/*/*.py) gallery/common.py
 CONFIGS   := gallery mixer dac
 
-.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study bench-library
+.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study floor bench-library
 
 all: setup gds signoff
 
@@ -69,6 +69,9 @@ signoff: $(GDS)
 
 study:
 	$(MAKE) -C blocks/mixer/study gm
+
+floor:
+	$(MAKE) -C blocks/mixer/study floor levers
 
 # ----------------------------------------------------------------------
 # Library benchmark against Magic's generators, outside CI

@@ -13,9 +13,11 @@ This document keeps the project's design-review table that REDPAL
 Architecture asks for in section 9. It lists each finding of Design Review
 of the Architecture (sections 2 and 3) with its failing case, its severity,
 the fix in the plan and the test or run that covers it. Section 3 below adds
-the cases of a later review of the plan (section 4 of that document), and
+the cases of a later review of the plan (section 4 of that document),
 section 4 the findings of the review of the study and library issues
-(section 5 of that document).
+(section 5 of that document), and section 5 the findings about the ``iip3``
+bench among the probes of the first core and the review that followed them
+(sections 6 and 7 of that document).
 
 A part that is not built yet is named by its row in ``signoff/pending``, the
 list of open items that CI prints (REDPAL Architecture, section 9).
@@ -54,8 +56,8 @@ Architecture and what covers it in this tree.
      - DACs stay out of the mixer benches. The current row moves to the short
        ``supply`` bench on the top, gain stays on the core, and every CI run is
        counted in a budget.
-     - ``signoff/budget.md`` counts the runs that exist, 96.5 CPU minutes,
-       of which the IIP3 corners and their fault rerun take 67.9. Pending
+     - ``signoff/budget.md`` counts the runs that exist, 88.2 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 60.4. Pending
        row ``plan:budget`` for the benches that do not fit yet.
    * - DR-2
      - Five hundred DC-biased DAC devices beside the 42-device core raise its
@@ -216,8 +218,8 @@ Architecture and what covers it in this tree.
      - blocks release
      - DR-17, noise counted at its own measured rate, and the counted
        budget.
-     - ``signoff/budget.md`` counts the runs that exist, 96.5 CPU minutes,
-       of which the IIP3 corners and their fault rerun take 67.9. Pending
+     - ``signoff/budget.md`` counts the runs that exist, 88.2 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 60.4. Pending
        row ``plan:budget`` for the benches that do not fit yet.
    * - DR-19
      - A locked corner takes no extra parameters and a plain deck learns only
@@ -277,14 +279,14 @@ pending row.
        fifth-order term can make a partial IM3 null, so the IM3 reads 6 dB
        low at that level.
      - breaks a row
-     - The bench states its tone power, -25 dBm, and repeats at -37 dBm
-       (DR-26), at the other corners outside CI if the budget requires. The
-       lower IIP3 is judged, and the post script's test gains an a5 term.
-     - built on the schematic, second level at tt only in CI
-     - ``plan:mixer:bench:iip3_low_tone``. The ``iip3`` bench states -25
-       dBm and repeats at -37 dBm at tt, and ``iip3_post.py`` prints the
-       lower, +5.45 dBm at tt. ``tests/test_iip3_post.py`` holds the a5
-       case and the second level read at one supply only.
+     - The bench states its tone power, -25 dBm. The second level that
+       first answered this case gave way to the fifth-order bound of DR-33,
+       which reads the a5 part at the same level.
+     - covered by the bound
+     - The ``iip3`` bench's one level and its ``iip3_dbm``.
+       ``tests/test_iip3_post.py`` puts an opposing a5 whose null leaves 1 %
+       of the IM3 at -25 dBm. IM3 alone reads 20 dB high there, and the
+       bound reads the a3-alone figure.
    * - DR-22
      - The I/Q order is never defined. The gate orders I+, Q+, I-, Q- and
        I+, Q-, I-, Q+ mirror the spectrum.
@@ -355,15 +357,14 @@ pending row.
        dBm read +3.22 and +3.23 dBm and both pass, while -37 dBm reads
        +1.46 dBm.
      - breaks a row
-     - The second level is -37 dBm, 12 dB below the first, where the worst
-       optimism is 0.5 dB. The post script's test puts the null between the
-       levels.
-     - built on the schematic, second level at tt only in CI
-     - ``tests/test_iip3_post.py`` reads +3.232, +3.223 and +1.460 dBm at
-       -25, -31 and -37 dBm for the null between the levels and prints
-       +1.460 dBm. The ``iip3`` bench runs -37 dBm at tt in CI, and at the
-       other corners outside CI, pending row
-       ``plan:mixer:bench:iip3_low_tone``.
+     - The second level was -37 dBm, 12 dB below the first. Since the
+       lower level only printed the simulator's floor (DR-33), the bound
+       from the IM5 products at the same level replaced it.
+     - covered by the bound
+     - ``tests/test_iip3_post.py`` reads the a5 null at the bench's own
+       level, where the bound must not read above the a3-alone figure. The
+       two-level test and the ``plan:mixer:bench:iip3_low_tone`` row went
+       with the second level.
    * - DR-27
      - A second IIP3 fault entry on ``spec:iip3`` reruns three corners at two
        levels, about 33 CPU minutes, and catches nothing that the tt
@@ -372,8 +373,9 @@ pending row.
      - One entry on ``spec:iip3_guarantee_tt``, with its closing figure
        recorded.
      - built, not caught
-     - ``mixer:faults:aux_half_width``. The fault reran tt alone for 24.2
-       CPU minutes and reached +4.46 dBm, which meets the row.
+     - ``mixer:faults:aux_half_width``. The fault reruns tt alone on the
+       1/30 ns grid, 26.0 CPU minutes in the study, and reads +12.45 dBm
+       from IM3 alone, which meets the row.
    * - DR-28
      - Forcing both Gm outputs opens the CMFB loop, so the fit is taken at a
        bias the block never has, about 150 uA off on a 250 uA branch for a
@@ -414,3 +416,116 @@ pending row.
        centroid at the drawn pitches, and refuse widths that do not halve to
        420 nm on the 5 nm grid. The gallery cell ``pair_nfet_odd`` signs off
        three units a side as six.
+
+5. IIP3 bench findings DR-31 to DR-43
+=====================================
+
+These findings came from probes of the first core at tt on the schematic,
+each running the project's own ``iip3`` deck with one change, and from the
+review of the next issues, Design Review of the Architecture, sections 6 and
+7. This section takes those that concern how the ``iip3`` bench reads the
+circuit and what it costs. DR-32, DR-35, DR-36, DR-40 to DR-42 belong to
+other parts and are not listed here yet. Every figure named below comes from
+the runs of FM I/Q Passive Mixer Design Note, section 5.
+
+The table gives each finding with its severity, its fix, its status and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 10 16
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - DR-31
+     - The ``iip3`` bench read the simulator rather than the circuit. At
+       the default tolerance IM3 rose 0.8 dB per dB of input from -28 to
+       -25 dBm, reltol 1e-4 to 1e-5 moved IIP3 from +10.9 to +13.0 dBm,
+       and the -37 dBm level read -85 dBc whatever the design.
+     - breaks a row
+     - One level of -25 dBm on a setting shown converged for the core as
+       drawn, a run three times tighter reading each IM3 product within
+       0.5 dB.
+     - built on the schematic, not converged
+     - The floor table of FM I/Q Passive Mixer Design Note, section 5.4,
+       and the ``iip3`` bench on its grids. No setting is shown converged, pending row
+       ``plan:mixer:bench:iip3_convergence``.
+   * - DR-33
+     - A second level cannot do its job. A +20 dBm design has IM3 near
+       -114 dBc at -37 dBm, far under any affordable floor, so the lower
+       level always prints the floor.
+     - breaks a row
+     - The -37 dBm level goes. The post script bounds each IM3 product's
+       fifth-order part by five times its IM5 neighbour, read from the same
+       FFT at 40 and 190 kHz.
+     - built on the schematic
+     - ``iip3_post.py`` prints ``iip3_dbm`` from the bound, judged by the
+       ``iip3`` row. ``tests/test_iip3_post.py`` checks the bound against
+       polynomials with a known a5, each IM5 side unequal in both orders,
+       and each IM3 product paired with its own neighbour.
+   * - DR-34
+     - The mixer run took 97.5 of the 100 CPU minutes of CI on the
+       schematic, before any extraction.
+     - blocks release
+     - bypass=1 and breakpoint-free gate sources, each adopted only within
+       0.05 dB of gain, 0.3 dB of IIP3 and 1 % of bandwidth of the pulse LO
+       at every corner, and the second level dropped.
+     - built, over the aim
+     - ``conv`` and ``bw`` adopt bypass on the comparison of FM I/Q Passive
+       Mixer Design Note, section 5.6. ``signoff/budget.md`` counts the
+       runs. The mixer run stays over the aim of 60 CPU minutes,
+       pending row ``plan:budget``.
+   * - DR-37
+     - The fifth-order bound swamps IM3, since the IM5 bins hold the
+       simulator's products too. The ideal-TIA core read +13.4 dBm with
+       the bound against +20.7 dBm from IM3 alone.
+     - blocks release
+     - Two figures from one run. ``iip3_dbm`` with the bound for the
+       specification's row, ``iip3_im3_dbm`` from IM3 alone for the
+       guarantee row, the fault and every comparison. A level 3 dB lower,
+       outside CI, shows whether the IM5 products are the circuit's.
+     - built on the schematic
+     - ``signoff/mixer.toml`` judges ``iip3_guarantee_tt`` on
+       ``iip3.iip3_im3_dbm``. The level check is in FM I/Q Passive Mixer
+       Design Note, section 5.5. The IM5 products are not the circuit's at any
+       corner, pending row ``plan:mixer:bench:iip3_im5``.
+   * - DR-38
+     - No tolerance converged at an affordable cost with the pulse LO. The
+       real core's IIP3 climbed about 1 dB for each threefold tightening
+       of reltol, and one run at 1e-5 cost 2060 CPU s.
+     - blocks release
+     - The typical corner runs at its converged setting, and the other
+       corners at a cheaper one shown outside CI to read below it.
+     - built on the schematic, not converged
+     - The floor tables of FM I/Q Passive Mixer Design Note, sections 5.4
+       and 5.5, and the grids of the ``iip3`` deck. The outer corners' 0.25 ns grid reads below every
+       tighter case there. Pending row
+       ``plan:mixer:bench:iip3_convergence``.
+   * - DR-39
+     - A tolerance shown on one core was used on others. Tightening reltol
+       from 1e-4 to 3e-5 moved the real core up by 1 dB and the ideal-TIA
+       core down by 2.6 to 4.2 dB.
+     - breaks a row
+     - Each core that a comparison or sizing uses is shown converged for
+       itself at each corner it uses.
+     - rule written, no comparison made
+     - The rule in FM I/Q Passive Mixer Design Note, section 5.4, and the
+       ideal-TIA rows of its second table.
+   * - DR-43
+     - A grid that moves with the signal is part of the floor. With the
+       pulse LO the IM3 reading moved 1 to 3 dB a side between reltol 1e-5
+       and 3e-6, while logistic gate edges on a fixed grid read alike at
+       1e-4 and 3e-5.
+     - breaks a row
+     - The fixed grid with logistic gate edges, its step shown converged
+       beside a finer one, and its gain held within 0.05 dB of the pulse
+       LO.
+     - built, not converged, gates meet the rule at tt only
+     - The ``iip3`` deck's B-source gates, whose timing
+       ``tests/test_iip3_post.py`` checks, and FM I/Q Passive Mixer Design
+       Note, sections 5.4 and 5.6. The gates miss the rule at ``ss_hot`` and
+       ``ff_cold``, pending row ``plan:mixer:bench:iip3_gates``.

@@ -5,30 +5,63 @@
 import math
 import os
 import re
+import shutil
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
 
-from scripts import PYTHON, ROOT, load
+from scripts import PYTHON, ROOT, crossings, gate_waveforms, load
 
 SCRIPT = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3_post.py")
+DECK   = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3.sp")
+LIMITS = os.path.join(ROOT, "signoff", "mixer.limits.toml")
 CASES  = os.path.join(ROOT, "tests", "cases", "iip3")
 
 iip3_post = load("iip3_post", SCRIPT)
 
-LIMIT_DBM      = 3.0            # the mixer's iip3 row
 HAND_DB        = 0.1            # allowed distance from a hand value
-LEVELS         = {"m25": -25.0, "m37": -37.0}
 PATHS          = ("if_i", "if_q")
 STEP           = 100e-9         # s, numpy traces at 10 MHz
-WINDOW         = 1000           # samples in 100 us
 LEAD           = 200            # samples before the window
-TONE_LOW_HZ    = 100e3
-TONE_HIGH_HZ   = 130e3
-IM3_LOW_HZ     = 70e3
-IM3_HIGH_HZ    = 160e3
 FALSE_IM3_DBC  = -96.0          # DR-7, linear switched mixer at a 0.3 ns step
+
+# ----------------------------------------------------------------------
+# The row and the bench, read from the files that sign-off reads
+# ----------------------------------------------------------------------
+
+
+def row_minimum(name):
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["min"] for row in rows if row["name"] == name)
+
+
+def deck_text():
+    with open(DECK, encoding="utf-8") as handle:
+        return handle.read()
+
+
+def spice(text):
+    scale = {"n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+LIMIT_DBM = row_minimum("iip3")
+LEVEL_DBM = float(re.search(r"^\.param pin=(\S+)$", deck_text(), re.M)[1])
+LO_HZ     = 1 / spice(re.search(r"^\.param period=(\S+)", deck_text(), re.M)[1])
+TONES_HZ  = sorted({float(frequency) for frequency in
+                    re.findall(r"^v\w+ .* sin\(0 \S+ (\S+)\)$", deck_text(), re.M)})
+WINDOW_S  = {spice(stop) - spice(start) for stop, start in
+             re.findall(r"^\s*tran \S+ (\S+) (\S+)", deck_text(), re.M)}.pop()
+WINDOW    = round(WINDOW_S / STEP)
+
+TONE_LOW_HZ, TONE_HIGH_HZ = (tone - LO_HZ for tone in TONES_HZ)
+IM3_LOW_HZ  = 2 * TONE_LOW_HZ - TONE_HIGH_HZ
+IM3_HIGH_HZ = 2 * TONE_HIGH_HZ - TONE_LOW_HZ
+IM5_LOW_HZ  = 3 * TONE_LOW_HZ - 2 * TONE_HIGH_HZ
+IM5_HIGH_HZ = 3 * TONE_HIGH_HZ - 2 * TONE_LOW_HZ
 
 # ----------------------------------------------------------------------
 # Hand formulas
@@ -58,6 +91,10 @@ def im3_dbc(power, iip3):
     return 2 * (power - iip3)
 
 
+def iip3_of(power, dbc):
+    return power - dbc / 2
+
+
 # ----------------------------------------------------------------------
 # Traces in the data contract
 # ----------------------------------------------------------------------
@@ -72,38 +109,43 @@ def wave(frequency, amplitude, phase, quadrature):
     return amplitude * np.cos(2 * math.pi * frequency * times() + phase + shift)
 
 
-def two_tone(power, quadrature=False):
+def two_tone(power, quadrature=False, high_hz=None):
     amplitude = volts(power)
     return (wave(TONE_LOW_HZ, amplitude, 0.0, quadrature)
-            + wave(TONE_HIGH_HZ, amplitude, 0.7, quadrature))
+            + wave(high_hz or TONE_HIGH_HZ, amplitude, 0.7, quadrature))
 
 
 def polynomial(x, a1, a3, a5=0.0):
     return a1 * x + a3 * x ** 3 + a5 * x ** 5
 
 
-def synthetic(power, dbc_low, dbc_high, gains_db=(20.0, 17.0), quadrature=False):
-    """Tones at power and IM3 products of dbc_low (70 kHz) and dbc_high
-    (160 kHz), input-referred, through an IF gain that is a straight line
-    in dB through gains_db at the two tones."""
+def synthetic(power, im3=(-60.0, -60.0), im5=(-200.0, -200.0), gains_db=(20.0, 18.0),
+              quadrature=False, tone_db=(0.0, 0.0), high_hz=None):
+    """Tones at power and products of the given input-referred dBc (low
+    side first), through an IF gain that is a straight line in dB through
+    gains_db at the two tones. tone_db moves each tone from its level and
+    high_hz moves the farther tone."""
     slope = (gains_db[1] - gains_db[0]) / (TONE_HIGH_HZ - TONE_LOW_HZ)
 
     def gain(frequency):
         return 10 ** ((gains_db[0] + slope * (frequency - TONE_LOW_HZ)) / 20)
 
     amplitude = volts(power)
-    parts = [(TONE_LOW_HZ, amplitude, 0.0), (TONE_HIGH_HZ, amplitude, 0.7),
-             (IM3_LOW_HZ, amplitude * 10 ** (dbc_low / 20), 1.1),
-             (IM3_HIGH_HZ, amplitude * 10 ** (dbc_high / 20), 2.3)]
+    parts = [(TONE_LOW_HZ, amplitude * 10 ** (tone_db[0] / 20), 0.0),
+             (high_hz or TONE_HIGH_HZ, amplitude * 10 ** (tone_db[1] / 20), 0.7),
+             (IM3_LOW_HZ, amplitude * 10 ** (im3[0] / 20), 1.1),
+             (IM3_HIGH_HZ, amplitude * 10 ** (im3[1] / 20), 2.3),
+             (IM5_LOW_HZ, amplitude * 10 ** (im5[0] / 20), 0.4),
+             (IM5_HIGH_HZ, amplitude * 10 ** (im5[1] / 20), 1.9)]
     return sum(gain(frequency) * wave(frequency, size, phase, quadrature)
                for frequency, size, phase in parts)
 
 
-def write(folder, tag, columns, time=None):
-    """iip3_TAG.dat as ngspice's wrdata writes it, columns in order."""
+def write(folder, columns, time=None, name="iip3.dat"):
+    """A trace as ngspice's wrdata writes it, columns in order."""
     time = times() if time is None else time
     names = ["time", *columns]
-    path = os.path.join(str(folder), f"iip3_{tag}.dat")
+    path = os.path.join(str(folder), name)
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
         for row in zip(time, *columns.values()):
@@ -111,23 +153,17 @@ def write(folder, tag, columns, time=None):
     return path
 
 
-def write_polynomial(folder, a1, a3, a5=0.0, levels=LEVELS):
-    for tag, power in levels.items():
-        write(folder, tag, {"if_i": polynomial(two_tone(power), a1, a3, a5),
-                            "if_q": polynomial(two_tone(power, True), a1, a3, a5)})
+def write_polynomial(folder, a1, a3, a5=0.0, power=LEVEL_DBM):
+    return write(folder, {"if_i": polynomial(two_tone(power), a1, a3, a5),
+                          "if_q": polynomial(two_tone(power, True), a1, a3, a5)})
 
 
-def write_iip3(folder, iip3s):
-    """Traces whose sides read the given IIP3s, {tag: {path: (low, high)}} in dBm."""
-    for tag, paths in iip3s.items():
-        power = LEVELS[tag]
-        write(folder, tag, {path: synthetic(power, im3_dbc(power, low), im3_dbc(power, high),
-                                            quadrature=path == "if_q")
-                            for path, (low, high) in paths.items()})
-
-
-def same_everywhere(low, high):
-    return {path: (low, high) for path in PATHS}
+def write_paths(folder, power=LEVEL_DBM, **each):
+    """Synthetic traces, one set of synthetic() arguments for all paths or per path."""
+    per_path = {path: each.pop(path, {}) for path in PATHS}
+    return write(folder, {path: synthetic(power, quadrature=path == "if_q",
+                                          **{**each, **per_path[path]})
+                          for path in PATHS})
 
 
 # ----------------------------------------------------------------------
@@ -135,13 +171,10 @@ def same_everywhere(low, high):
 # ----------------------------------------------------------------------
 
 
-def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None, supply=None):
-    environ = {key: value for key, value in os.environ.items()
-               if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None):
+    environ = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         environ["SIGNOFF_DIR"] = str(signoff_dir)
-    if supply is not None:
-        environ["SIGNOFF_VDD"] = supply
     command = [PYTHON, SCRIPT, *arguments]
     if folder is not None:
         command += ["--folder", str(folder)]
@@ -170,80 +203,135 @@ def printed(result, name="iip3_dbm"):
 
 @pytest.mark.parametrize("a3", [-30.0, 30.0], ids=["compressive", "expansive"])
 def test_cubic_against_hand(tmp_path, a3):
-    # a1 = 10 and |a3| = 30 give an amplitude of sqrt(4/9) V, +6.48 dBm
+    # a1 = 10 and |a3| = 30 give an amplitude of sqrt(4/9) V, +6.48 dBm.
+    # A cubic makes no IM5, so the bound reads as IM3 alone.
     a1 = 10.0
     expected = hand_iip3(a1, a3)
     write_polynomial(tmp_path, a1, a3)
     result = run(folder=tmp_path)
     assert printed(result) == pytest.approx([expected] * 2, abs=HAND_DB)
-    for tag, power in LEVELS.items():
-        assert printed(result, f"iip3_{tag}_dbm") == pytest.approx([expected] * 2, abs=HAND_DB)
-        assert printed(result, f"im3_{tag}_dbc") == pytest.approx(
-            [im3_dbc(power, expected)] * 2, abs=2 * HAND_DB)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([expected] * 2, abs=HAND_DB)
+    assert printed(result, "im3_dbc") == pytest.approx(
+        [im3_dbc(LEVEL_DBM, expected)] * 2, abs=2 * HAND_DB)
 
 
 def test_quintic_against_hand(tmp_path):
-    # The two-tone IM3 amplitude is (3/4) a3 A^3 + (25/8) a5 A^5. With a3
-    # and a5 of one sign the fifth order adds 0.7 dB of IM3 at -25 dBm.
-    a1, a3, a5 = 10.0, -30.0, -2000.0
+    # The two-tone IM3 amplitude is (3/4) a3 A^3 + (25/8) a5 A^5 and the
+    # IM5 amplitude (5/8) a5 A^5. With a3 and a5 of one sign the bound
+    # counts the fifth order twice and reads lower than IM3 alone.
+    a1, a3, a5 = 10.0, -30.0, -4000.0
     write_polynomial(tmp_path, a1, a3, a5)
     result = run(folder=tmp_path)
-    expected = {}
-    for tag, power in LEVELS.items():
-        amplitude = volts(power)
-        referred = abs(0.75 * a3 * amplitude ** 3 + 25 / 8 * a5 * amplitude ** 5) / a1
-        expected[tag] = power + (power - dbm(referred)) / 2
-        assert printed(result, f"iip3_{tag}_dbm") == pytest.approx([expected[tag]] * 2,
-                                                                   abs=HAND_DB)
-    assert expected["m25"] < hand_iip3(a1, a3) - 0.3
-    assert printed(result) == pytest.approx([min(expected.values())] * 2, abs=HAND_DB)
+    amplitude = volts(LEVEL_DBM)
+    im3 = abs(0.75 * a3 * amplitude ** 3 + 25 / 8 * a5 * amplitude ** 5) / a1
+    im5 = abs(5 / 8 * a5 * amplitude ** 5) / a1
+    alone = LEVEL_DBM + (LEVEL_DBM - dbm(im3)) / 2
+    bound = LEVEL_DBM + (LEVEL_DBM - dbm(im3 + 5 * im5)) / 2
+    assert alone < hand_iip3(a1, a3) - 0.3
+    assert bound < alone - 0.3
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([alone] * 2, abs=HAND_DB)
+    assert printed(result) == pytest.approx([bound] * 2, abs=HAND_DB)
+    assert printed(result, "im5_dbc") == pytest.approx(
+        [20 * math.log10(im5 / amplitude)] * 2, abs=HAND_DB)
+
+
+def test_fifth_order_null_at_the_level(tmp_path):
+    # DR-21, DR-33. An opposing a5 of 0.99 times -(6/25) a3 / A^2 leaves
+    # 1 % of the a3-alone IM3 at the bench's level, so IM3 alone reads
+    # 20 dB high. The bound adds five times IM5, 0.99 of the a3 term, and
+    # must not read above the a3-alone figure.
+    a1 = 10.0
+    a3 = compressive_a3(LIMIT_DBM + 2.0, a1)
+    a5 = -0.99 * 6 / 25 * a3 / volts(LEVEL_DBM) ** 2
+    alone = hand_iip3(a1, a3)
+    write_polynomial(tmp_path, a1, a3, a5)
+    result = run(folder=tmp_path)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([alone + 20.0] * 2, abs=HAND_DB)
+    for value in printed(result):
+        assert alone - HAND_DB <= value <= alone + 0.01
+
+
+@pytest.mark.parametrize("iip3, passes", [(LIMIT_DBM - 0.1, False), (LIMIT_DBM + 0.1, True)],
+                         ids=["just_under_the_row", "just_over_the_row"])
+def test_just_past_the_row(tmp_path, iip3, passes):
+    write_polynomial(tmp_path, 10.0, compressive_a3(iip3, 10.0))
+    for value in printed(run(folder=tmp_path)):
+        assert value == pytest.approx(iip3, abs=0.05)
+        assert (value >= LIMIT_DBM) is passes
 
 
 # ----------------------------------------------------------------------
-# Sides, paths and levels
+# Sides, paths and the bound
 # ----------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("dbc_low, dbc_high", [(-54.0, -58.0), (-58.0, -54.0)],
+@pytest.mark.parametrize("im3", [(-54.0, -58.0), (-58.0, -54.0)],
                          ids=["70_kHz_stronger", "160_kHz_stronger"])
-def test_stronger_side_sets_the_figure(tmp_path, dbc_low, dbc_high):
+def test_stronger_im3_side_sets_the_figure(tmp_path, im3):
     # DR-5. -54 dBc at -25 dBm gives +2 dBm, where -58 dBc would pass at +4 dBm.
-    write(tmp_path, "m25", {path: synthetic(-25.0, dbc_low, dbc_high, quadrature=path == "if_q")
-                            for path in PATHS})
-    write_iip3(tmp_path, {"m37": same_everywhere(10.0, 10.0)})
+    write_paths(tmp_path, im3=im3)
     result = run(folder=tmp_path)
-    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
-    assert printed(result, "im3_m25_dbc") == pytest.approx([-54.0, -54.0], abs=0.01)
+    expected = iip3_of(LEVEL_DBM, -54.0)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([expected] * 2, abs=0.01)
+    assert printed(result) == pytest.approx([expected] * 2, abs=0.01)
+    assert printed(result, "im3_dbc") == pytest.approx([-54.0, -54.0], abs=0.01)
 
 
-@pytest.mark.parametrize("gains_db", [(20.0, 17.0), (17.0, 20.0), (20.0, 20.0)],
+@pytest.mark.parametrize("im5", [(-60.0, -80.0), (-80.0, -60.0)],
+                         ids=["40_kHz_stronger", "190_kHz_stronger"])
+def test_stronger_bound_side_sets_the_figure(tmp_path, im5):
+    # Equal IM3 of -60 dBc on both sides. The side with IM5 at -60 dBc
+    # bounds its IM3 at six times -60 dBc, 15.6 dB more, and the other at
+    # 1.5 times, 3.5 dB more. IM3 alone does not see the difference.
+    write_paths(tmp_path, im3=(-60.0, -60.0), im5=im5)
+    result = run(folder=tmp_path)
+    worse = -60.0 + 20 * math.log10(1 + 5 * 10 ** ((-60.0 + 60.0) / 20))
+    assert printed(result) == pytest.approx([iip3_of(LEVEL_DBM, worse)] * 2, abs=0.01)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([iip3_of(LEVEL_DBM, -60.0)] * 2,
+                                                            abs=0.01)
+    assert printed(result, "im5_dbc") == pytest.approx([-60.0, -60.0], abs=0.01)
+
+
+def test_bound_pairs_each_im3_with_its_own_neighbour(tmp_path):
+    # IM3 of -54 dBc at 70 kHz with no IM5 beside it, -60 dBc at 160 kHz
+    # with IM5 of -70 dBc at 190 kHz: 1 + 5 x 10^(-10/20) = 2.58 takes the
+    # 160 kHz side to -51.8 dBc, past the 70 kHz side.
+    write_paths(tmp_path, im3=(-54.0, -60.0), im5=(-200.0, -70.0))
+    result = run(folder=tmp_path)
+    high = -60.0 + 20 * math.log10(1 + 5 * 10 ** (-10 / 20))
+    assert printed(result) == pytest.approx([iip3_of(LEVEL_DBM, high)] * 2, abs=0.01)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([iip3_of(LEVEL_DBM, -54.0)] * 2,
+                                                            abs=0.01)
+
+
+@pytest.mark.parametrize("gains_db", [(20.0, 17.5), (17.5, 20.0), (20.0, 20.0)],
                          ids=["falling", "rising", "flat"])
-def test_each_side_through_its_own_gain(tmp_path, gains_db):
-    # A 3 dB tilt between the tones moves 70 and 160 kHz 3 dB further out,
-    # so a side referred through the nearer tone's gain reads 1.5 dB off,
-    # and through the other side's gain 4.5 dB off.
-    for tag, power in LEVELS.items():
-        dbc = im3_dbc(power, 3.5)
-        write(tmp_path, tag, {path: synthetic(power, dbc, dbc, gains_db, path == "if_q")
-                              for path in PATHS})
+def test_each_product_through_its_own_gain(tmp_path, gains_db):
+    # A tilt between the tones moves 70 and 160 kHz one tone spacing
+    # further out, and 40 and 190 kHz two, so a product referred through
+    # the nearer tone's gain reads off by a part of the tilt.
+    write_paths(tmp_path, im3=(-60.0, -60.0), im5=(-70.0, -70.0), gains_db=gains_db)
     result = run(folder=tmp_path)
-    for tag in LEVELS:
-        assert printed(result, f"iip3_{tag}_dbm") == pytest.approx([3.5, 3.5], abs=0.01)
+    bound = -60.0 + 20 * math.log10(1 + 5 * 10 ** (-10 / 20))
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([iip3_of(LEVEL_DBM, -60.0)] * 2,
+                                                            abs=0.01)
+    assert printed(result) == pytest.approx([iip3_of(LEVEL_DBM, bound)] * 2, abs=0.01)
 
 
-@pytest.mark.parametrize("iip3_i, iip3_q", [(2.0, 5.0), (5.0, 2.0)],
-                         ids=["i_worse", "q_worse"])
-def test_each_path_prints_its_own(tmp_path, iip3_i, iip3_q):
-    paths = {"if_i": (iip3_i, iip3_i + 1), "if_q": (iip3_q + 1, iip3_q)}
-    write_iip3(tmp_path, {"m25": paths, "m37": paths})
-    assert printed(run(folder=tmp_path)) == pytest.approx([iip3_i, iip3_q], abs=0.01)
+@pytest.mark.parametrize("worse", ["if_i", "if_q"])
+def test_each_path_prints_its_own(tmp_path, worse):
+    better = "if_q" if worse == "if_i" else "if_i"
+    write_paths(tmp_path, **{worse: {"im3": (-56.0, -58.0)}, better: {"im3": (-62.0, -61.0)}})
+    result = run(folder=tmp_path)
+    expected = {worse: iip3_of(LEVEL_DBM, -56.0), better: iip3_of(LEVEL_DBM, -61.0)}
+    assert printed(result) == pytest.approx([expected[path] for path in PATHS], abs=0.01)
 
 
 def test_paths_print_in_the_order_given(tmp_path):
-    paths = {"if_i": (2.0, 2.0), "if_q": (5.0, 5.0)}
-    write_iip3(tmp_path, {"m25": paths, "m37": paths})
+    write_paths(tmp_path, if_i={"im3": (-56.0, -56.0)}, if_q={"im3": (-62.0, -62.0)})
     result = run("--paths", "if_q", "if_i", folder=tmp_path)
-    assert printed(result) == pytest.approx([5.0, 2.0], abs=0.01)
+    assert printed(result) == pytest.approx([iip3_of(LEVEL_DBM, -62.0),
+                                             iip3_of(LEVEL_DBM, -56.0)], abs=0.01)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -252,54 +340,161 @@ def test_paths_print_in_the_order_given(tmp_path):
 ], ids=["tones_swapped", "tones_below_lo"])
 def test_tone_order_and_side_of_the_lo(tmp_path, arguments):
     # Below a 100.23 MHz LO, 100.13 MHz is the tone at 100 kHz.
-    write_iip3(tmp_path, {"m25": same_everywhere(2.0, 4.0), "m37": same_everywhere(5.0, 5.0)})
-    assert printed(run(*arguments, folder=tmp_path)) == pytest.approx([2.0, 2.0], abs=0.01)
+    write_paths(tmp_path, im3=(-54.0, -58.0))
+    assert printed(run(*arguments, folder=tmp_path)) == pytest.approx(
+        [iip3_of(LEVEL_DBM, -54.0)] * 2, abs=0.01)
 
 
-@pytest.mark.parametrize("iip3_m25, iip3_m37", [(2.0, 5.0), (5.0, 2.0)],
-                         ids=["m25_worse", "m37_worse"])
-def test_worse_level_sets_the_figure(tmp_path, iip3_m25, iip3_m37):
-    write_iip3(tmp_path, {"m25": same_everywhere(iip3_m25, iip3_m25 + 0.5),
-                          "m37": same_everywhere(iip3_m37 + 0.5, iip3_m37)})
+# ----------------------------------------------------------------------
+# Swing
+# ----------------------------------------------------------------------
+
+
+def test_swing_against_hand(tmp_path):
+    # Both tones start in phase at the window's first sample and the
+    # products are 80 dB down, so the peak is twice the tone amplitude
+    # times its gain, 2 x 17.8 mV x 10 = 0.356 V at -25 dBm and 20 dB.
+    amplitude = volts(LEVEL_DBM)
+    trace = sum(10 * wave(frequency, size, 0.0, False) for frequency, size in
+                ((TONE_LOW_HZ, amplitude), (TONE_HIGH_HZ, amplitude),
+                 (IM3_LOW_HZ, amplitude * 1e-4), (IM3_HIGH_HZ, amplitude * 1e-4)))
+    write(tmp_path, {"if_i": trace, "if_q": 0.5 * trace})
     result = run(folder=tmp_path)
-    assert printed(result, "iip3_m25_dbm") == pytest.approx([iip3_m25] * 2, abs=0.01)
-    assert printed(result, "iip3_m37_dbm") == pytest.approx([iip3_m37] * 2, abs=0.01)
-    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
+    expected = 2 * amplitude * 10
+    assert printed(result, "swing_v") == pytest.approx([expected, expected / 2], rel=1e-3)
 
 
-def test_fifth_order_null_between_the_levels(tmp_path):
-    # DR-26. The IM3 amplitude is (3/4) a3 A^3 (1 - A^2 / A0^2) with the
-    # null at A0^2 = -(6/25) a3 / a5, so the reading rises by
-    # -10 log10 |1 - A^2 / A0^2| over the a3-alone +1 dBm. Levels 6 dB
-    # apart read alike where 1 - r / 10^0.6 = r - 1 for r = A25^2 / A0^2,
-    # so r = 2 / (1 + 10^-0.6) = 1.597 and a5 = -(6/25) a3 r / A25^2.
-    # -25 and -31 dBm both read +3.24 dBm, and -37 dBm, at r / 10^1.2 =
-    # 0.101, reads +1.46 dBm.
-    a1 = 10.0
-    a3 = compressive_a3(1.0, a1)
-    ratio = 2 / (1 + 10 ** -0.6)
-    a5 = -6 / 25 * a3 * ratio / volts(-25.0) ** 2
-    levels = {"m25": -25.0, "m31": -31.0, "m37": -37.0}
-    write_polynomial(tmp_path, a1, a3, a5, levels)
+# ----------------------------------------------------------------------
+# Lost tones
+# ----------------------------------------------------------------------
 
+
+@pytest.mark.parametrize("change, tone", [
+    ({"high_hz": TONE_HIGH_HZ + 10e3}, TONES_HZ[1]),
+    ({"tone_db": (0.0, -40.0)}, TONES_HZ[1]),
+    ({"tone_db": (-40.0, 0.0)}, TONES_HZ[0]),
+    ({"tone_db": (0.0, -3.01)}, TONES_HZ[1]),
+    ({"tone_db": (-3.01, 0.0)}, TONES_HZ[0]),
+], ids=["second_tone_10_kHz_off", "second_tone_40_dB_low", "first_tone_40_dB_low",
+        "second_tone_3_dB_low", "first_tone_3_dB_low"])
+def test_lost_tone_fails_naming_it(tmp_path, change, tone):
+    # A flat gain puts the whole change on the tone itself
+    write_paths(tmp_path, gains_db=(20.0, 20.0), **change)
     result = run(folder=tmp_path)
-    assert printed(result, "iip3_m25_dbm") == pytest.approx([3.24, 3.24], abs=HAND_DB)
-    assert printed(result, "iip3_m37_dbm") == pytest.approx([1.46, 1.46], abs=HAND_DB)
-    assert all(value < LIMIT_DBM for value in printed(result))
-
-    # the 6 dB pair that DR-26 replaced passes the row
-    result = run("--level", "m25=-25", "--level", "m31=-31", folder=tmp_path)
-    assert printed(result) == pytest.approx([3.24, 3.24], abs=HAND_DB)
-    assert all(value > LIMIT_DBM for value in printed(result))
+    assert result.returncode == 1
+    assert f"the tone at {tone / 1e6:.6g} MHz" in result.stderr
+    assert result.stdout == ""
 
 
-@pytest.mark.parametrize("iip3, passes", [(2.9, False), (3.1, True)],
-                         ids=["2.9_dBm", "3.1_dBm"])
-def test_just_past_the_limit(tmp_path, iip3, passes):
-    write_polynomial(tmp_path, 10.0, compressive_a3(iip3, 10.0))
-    for value in printed(run(folder=tmp_path)):
-        assert value == pytest.approx(iip3, abs=0.05)
-        assert (value >= LIMIT_DBM) is passes
+@pytest.mark.parametrize("tone_db", [(0.0, -2.9), (-2.9, 0.0)], ids=["second", "first"])
+def test_tone_just_inside_the_spread_reads(tmp_path, tone_db):
+    write_paths(tmp_path, gains_db=(20.0, 20.0), tone_db=tone_db)
+    assert len(printed(run(folder=tmp_path))) == 2
+
+
+# ----------------------------------------------------------------------
+# The bench deck
+# ----------------------------------------------------------------------
+
+
+def test_defaults_are_the_bench_deck():
+    arguments = iip3_post.arguments_of([])
+    assert arguments.level == LEVEL_DBM
+    assert arguments.lo == pytest.approx(LO_HZ, rel=1e-12)
+    assert arguments.tones == pytest.approx(TONES_HZ, rel=1e-12)
+    assert arguments.window == pytest.approx(WINDOW_S, rel=1e-12)
+    assert arguments.paths == list(PATHS)
+    assert arguments.plan.frequencies == pytest.approx(
+        (TONE_LOW_HZ, TONE_HIGH_HZ, IM3_LOW_HZ, IM3_HIGH_HZ, IM5_LOW_HZ, IM5_HIGH_HZ), rel=1e-6)
+
+
+def moved_deck(folder, old, new, count=-1):
+    path = os.path.join(str(folder), "iip3.sp")
+    text = deck_text()
+    assert text.count(old) >= 1
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text.replace(old, new, count))
+    return path
+
+
+def test_moved_tone_in_the_deck_is_followed(tmp_path):
+    # The second tone moved to 100.14 MHz puts IM3 at 60 and 180 kHz,
+    # and the script reads them there rather than at 70 and 160 kHz.
+    deck = moved_deck(tmp_path, "100.13e6", "100.14e6")
+    write(tmp_path, {path: synthetic(LEVEL_DBM, quadrature=path == "if_q", high_hz=140e3)
+                     for path in PATHS})
+    result = run("--deck", deck, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "60 and 180 kHz" in result.stderr
+
+
+def test_moved_tone_against_the_plan_fails(tmp_path):
+    # The case that printed -219.43 dBm: a trace of a deck whose second
+    # tone moved to 100.14 MHz, read with the bench's plan.
+    write(tmp_path, {path: synthetic(LEVEL_DBM, quadrature=path == "if_q", high_hz=140e3)
+                     for path in PATHS})
+    result = run(folder=tmp_path)
+    assert result.returncode == 1
+    assert f"the tone at {TONES_HZ[1] / 1e6:.6g} MHz" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    (".param pin=-25", "* no level", ".param pin is given 0 times"),
+    (".param pin=-25", ".param pin=-25\n.param pin=-28", ".param pin is given 2 times"),
+    (".param period=10n", ".param period=ten", "'ten' is not a SPICE number"),
+    ("v2n   t_n   v_cm  sin(0 {-a/2} 100.13e6)",
+     "v2n   t_n   v_cm  sin(0 {-a/2} 100.13e6)\nv3n   t_n   v_cm  sin(0 {-a/2} 100.2e6)",
+     "hold 3 tone frequencies"),
+    ("105u 5u", "105u 6u", "give 2 windows"),
+], ids=["no_level", "two_levels", "garbled_period", "third_tone", "two_windows"])
+def test_garbled_deck_fails(tmp_path, old, new, reason):
+    write_paths(tmp_path)
+    result = run("--deck", moved_deck(tmp_path, old, new, 1), folder=tmp_path)
+    assert result.returncode == 2
+    assert reason in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_deck_fails(tmp_path):
+    write_paths(tmp_path)
+    result = run("--deck", str(tmp_path / "absent.sp"), folder=tmp_path)
+    assert result.returncode == 2
+    assert "cannot read the deck" in result.stderr
+
+
+def test_given_values_need_no_deck(tmp_path):
+    write_paths(tmp_path, im3=(-54.0, -58.0))
+    result = run("--deck", str(tmp_path / "absent.sp"), "--level", f"{LEVEL_DBM:g}",
+                 "--lo", f"{LO_HZ:g}", "--tones", *(f"{tone:g}" for tone in TONES_HZ),
+                 "--window", f"{WINDOW_S:g}", folder=tmp_path)
+    assert printed(result) == pytest.approx([iip3_of(LEVEL_DBM, -54.0)] * 2, abs=0.01)
+
+
+def first_after(values, moment):
+    return values[values > moment][0]
+
+
+def test_bench_gates_hold_the_envelope(tmp_path):
+    # Gate order I+, Q+, I-, Q-, each rising 2.5 ns after the one before,
+    # 2.34 ns between 50 % crossings, a gap of 160 ps to the next phase
+    # and 160 ps from 10 to 90 % on both edges. Edges are read in the
+    # second period.
+    time, gates = gate_waveforms(tmp_path, deck_text())
+    start = 9e-9
+    rises = [first_after(crossings(time, gate, 0.9, True), start) for gate in gates]
+    assert np.diff(rises) == pytest.approx([2.5e-9] * 3, abs=1e-12)
+    for rise, gate in zip(rises, gates):
+        fall = first_after(crossings(time, gate, 0.9, False), rise)
+        assert fall - rise == pytest.approx(2.34e-9, abs=1e-12)
+    gate = gates[0]
+    low = first_after(crossings(time, gate, 0.18, True), start)
+    high = first_after(crossings(time, gate, 1.62, True), low)
+    assert high - low == pytest.approx(160e-12, abs=1e-12)
+    high = first_after(crossings(time, gate, 1.62, False), start)
+    low = first_after(crossings(time, gate, 0.18, False), high)
+    assert low - high == pytest.approx(160e-12, abs=1e-12)
+    assert max(gate) == pytest.approx(1.8, abs=1e-6) and min(gate) > -1e-9
 
 
 # ----------------------------------------------------------------------
@@ -311,27 +506,20 @@ def test_output_lines(tmp_path):
     write_polynomial(tmp_path, 10.0, -30.0)
     result = run(folder=tmp_path)
     names = [name for name, _ in figures(result)]
-    per_path = ["iip3_m25_dbm", "im3_m25_dbc", "iip3_m37_dbm", "im3_m37_dbc", "iip3_dbm"]
-    assert names == per_path * 2
+    assert names == ["iip3_dbm", "iip3_im3_dbm", "im3_dbc", "im5_dbc", "swing_v"] * 2
     assert all(re.fullmatch(r"\w+ = -?\d+\.\d+", line) for line in result.stdout.splitlines())
 
 
-def test_defaults_are_the_bench_values():
-    arguments = iip3_post.arguments_of([])
-    assert arguments.level == [("m25", -25.0), ("m37", -37.0)]
-    assert arguments.lo == 100e6
-    assert arguments.tones == [100.1e6, 100.13e6]
-    assert arguments.window == 100e-6
-    assert arguments.paths == ["if_i", "if_q"]
-    assert arguments.plan.frequencies == pytest.approx(
-        (TONE_LOW_HZ, TONE_HIGH_HZ, IM3_LOW_HZ, IM3_HIGH_HZ), rel=1e-9)
+def test_level_given_replaces_the_deck(tmp_path):
+    write_polynomial(tmp_path, 10.0, compressive_a3(5.0, 10.0), power=-40.0)
+    result = run("--level", "-40", folder=tmp_path)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([5.0, 5.0], abs=HAND_DB)
 
 
-def test_levels_given_replace_the_defaults(tmp_path):
-    write_polynomial(tmp_path, 10.0, -30.0, levels={"low": -40.0})
-    result = run("--level", "low=-40", folder=tmp_path)
-    assert [name for name, _ in figures(result)] == ["iip3_low_dbm", "im3_low_dbc",
-                                                     "iip3_dbm"] * 2
+def test_trace_name_given(tmp_path):
+    write_polynomial(tmp_path, 10.0, -30.0)
+    shutil.move(str(tmp_path / "iip3.dat"), str(tmp_path / "other.dat"))
+    assert len(printed(run("--trace", "other.dat", folder=tmp_path))) == 2
 
 
 def test_folder_from_signoff_dir(tmp_path):
@@ -350,83 +538,12 @@ def test_folder_argument_over_signoff_dir(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Second level at one supply only
-# ----------------------------------------------------------------------
-
-AT_TT = ("--only-at-supply", "m37=1.8")
-
-
-@pytest.mark.parametrize("iip3_m25, iip3_m37", [(2.0, 5.0), (5.0, 2.0)],
-                         ids=["m25_worse", "m37_worse"])
-def test_second_level_read_at_its_supply(tmp_path, iip3_m25, iip3_m37):
-    write_iip3(tmp_path, {"m25": same_everywhere(iip3_m25, iip3_m25),
-                          "m37": same_everywhere(iip3_m37, iip3_m37)})
-    result = run(*AT_TT, folder=tmp_path, supply="1.8")
-    assert printed(result, "iip3_m37_dbm") == pytest.approx([iip3_m37] * 2, abs=0.01)
-    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
-
-
-@pytest.mark.parametrize("supply", ["1.62", "1.98", "1.802"])
-def test_second_level_left_out_at_other_supplies(tmp_path, supply):
-    # The m37 file is left out, as the deck leaves it out off tt
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
-    result = run(*AT_TT, folder=tmp_path, supply=supply)
-    assert [name for name, _ in figures(result)] == ["iip3_m25_dbm", "im3_m25_dbc",
-                                                     "iip3_dbm"] * 2
-    assert "m37 runs only at 1.8 V" in result.stderr
-
-
-def test_supply_within_a_millivolt_reads_the_second_level(tmp_path):
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0), "m37": same_everywhere(2.0, 2.0)})
-    result = run(*AT_TT, folder=tmp_path, supply="1.8009")
-    assert printed(result) == pytest.approx([2.0, 2.0], abs=0.01)
-
-
-@pytest.mark.parametrize("supply, reason", [
-    (None,   "SIGNOFF_VDD is not set"),
-    ("",     "SIGNOFF_VDD '' is not a number"),
-    ("1.8V", "SIGNOFF_VDD '1.8V' is not a number"),
-    ("nan",  "is not a finite number"),
-], ids=["unset", "empty", "unit", "nan"])
-def test_missing_or_garbled_supply_fails(tmp_path, supply, reason):
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0), "m37": same_everywhere(2.0, 2.0)})
-    result = run(*AT_TT, folder=tmp_path, supply=supply)
-    assert result.returncode == 1
-    assert reason in result.stderr
-    assert result.stdout == ""
-
-
-def test_second_level_missing_at_its_supply_fails(tmp_path):
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
-    result = run(*AT_TT, folder=tmp_path, supply="1.8")
-    assert result.returncode == 1
-    assert "iip3_m37.dat" in result.stderr
-    assert result.stdout == ""
-
-
-def test_no_level_at_this_supply_fails(tmp_path):
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
-    result = run("--only-at-supply", "m25=1.8", "--only-at-supply", "m37=1.8",
-                 folder=tmp_path, supply="1.62")
-    assert result.returncode == 1
-    assert "no level runs at 1.62 V" in result.stderr
-
-
-def test_supply_level_of_no_read_level_fails(tmp_path):
-    write_iip3(tmp_path, {"m25": same_everywhere(5.0, 5.0)})
-    result = run("--only-at-supply", "m31=1.8", folder=tmp_path, supply="1.8")
-    assert result.returncode == 1
-    assert "m31" in result.stderr
-
-
-# ----------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------
 
 
 def good(folder):
-    write_polynomial(folder, 10.0, -30.0)
-    return os.path.join(str(folder), "iip3_m37.dat")
+    return write_polynomial(folder, 10.0, -30.0)
 
 
 def rewrite(path, change):
@@ -453,8 +570,7 @@ def garbled_bytes(folder):
 
 
 def dead_q_path(folder):
-    write_polynomial(folder, 10.0, -30.0, levels={"m25": -25.0})
-    write(folder, "m37", {"if_i": two_tone(-37.0), "if_q": np.zeros(LEAD + WINDOW)})
+    write(folder, {"if_i": two_tone(LEVEL_DBM), "if_q": np.zeros(LEAD + WINDOW)})
 
 
 def zero_im3_bin(folder):
@@ -473,9 +589,8 @@ def zero_im3_bin(folder):
     spectrum = np.fft.rfft(x)
     assert spectrum[16] == 0 and min(abs(spectrum[[7, 10, 13]])) > 100
     samples = np.concatenate([x[-16:], x])
-    time = (np.arange(len(samples)) - 16) * 100e-6 / count
-    for tag in LEVELS:
-        write(folder, tag, {"if_i": samples, "if_q": samples}, time=time)
+    time = (np.arange(len(samples)) - 16) * WINDOW_S / count
+    write(folder, {"if_i": samples, "if_q": samples}, time=time)
 
 
 def failing(name, reason, prepare, *arguments):
@@ -535,16 +650,14 @@ def test_input_that_cannot_run_fails(tmp_path, prepare, arguments, reason):
 
 
 @pytest.mark.parametrize("arguments", [
-    ["--level", "m25"],
-    ["--level", "m25=loud"],
-    ["--level", "m25=nan"],
-    ["--level", "=-25"],
-    ["--level", "m25=-25", "--level", "m25=-31"],
+    ["--level", "loud"],
+    ["--level", "nan"],
     ["--tones", "100.1e6"],
     ["--tones", "100.1e6", "100.1e6"],
     ["--tones", "100e6", "100.13e6"],
     ["--tones", "100.1e6", "100.2e6"],
     ["--tones", "99.9e6", "100.1e6"],
+    ["--tones", "100.1e6", "100.15e6"],
     ["--lo", "0"],
     ["--lo", "inf"],
     ["--window", "0"],
@@ -553,9 +666,6 @@ def test_input_that_cannot_run_fails(tmp_path, prepare, arguments, reason):
     ["--paths", "if_i", "if_i"],
     ["--paths", "time", "if_i"],
     ["--band", "fm"],
-    ["--only-at-supply", "m37"],
-    ["--only-at-supply", "m37=0"],
-    ["--only-at-supply", "m37=1.8", "--only-at-supply", "m37=1.62"],
 ], ids=lambda arguments: " ".join(arguments))
 def test_bad_argument_fails(tmp_path, arguments):
     good(tmp_path)
@@ -594,7 +704,8 @@ def linear_run(tmp_path_factory):
     return simulate(tmp_path_factory.mktemp("linear_gm"), "linear_gm.sp")
 
 
-def test_ngspice_cubic_gm_against_hand(cubic_run):
+@pytest.mark.parametrize("trace, level", [("iip3_m25.dat", "-25"), ("iip3_m37.dat", "-37")])
+def test_ngspice_cubic_gm_against_hand(cubic_run, trace, level):
     # IIP3 is referred to the Gm input, so the conversion gain drops out.
     # The switch fundamental 2 sqrt(2) / pi of the 25 % waveform and Rf
     # scale the tones and the IM3 alike, and each side's own gain takes
@@ -602,9 +713,9 @@ def test_ngspice_cubic_gm_against_hand(cubic_run):
     # 0.258 V or -1.76 dBm for a1 = 10 mS and a3 = -0.2 A/V^3.
     expected = hand_iip3(deck_parameter("cubic_gm.sp", "a1"),
                          deck_parameter("cubic_gm.sp", "a3"))
-    result = run(folder=cubic_run)
-    for tag in LEVELS:
-        assert printed(result, f"iip3_{tag}_dbm") == pytest.approx([expected] * 2, abs=HAND_DB)
+    result = run("--deck", os.path.join(CASES, "cubic_gm.sp"), "--trace", trace,
+                 "--level", level, folder=cubic_run)
+    assert printed(result, "iip3_im3_dbm") == pytest.approx([expected] * 2, abs=HAND_DB)
     assert printed(result) == pytest.approx([expected] * 2, abs=HAND_DB)
 
 
@@ -613,6 +724,7 @@ def test_ngspice_linear_gm_false_im3(linear_run):
     # stronger side shows the simulation's floor. With these switches I
     # and Q read -138 and -148 dBc at the deck's 0.3 ns step, and -101
     # and -118 dBc at 1 ns.
-    result = run("--level", "m37=-37", folder=linear_run)
-    for value in printed(result, "im3_m37_dbc"):
+    result = run("--deck", os.path.join(CASES, "linear_gm.sp"), "--trace", "iip3_m37.dat",
+                 folder=linear_run)
+    for value in printed(result, "im3_dbc"):
         assert value < FALSE_IM3_DBC

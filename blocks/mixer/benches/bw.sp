@@ -7,6 +7,7 @@
 * The quad gates take the LO envelope's smallest gap (20 ps) and longest edge (160 ps, 10 to 90 %).
 * bw_post.py finds the -3 dB point against the largest tone gain, the lowest offset's (DR-6).
 * The step is capped at 0.3 ns, which read 328.23 kHz at ss_hot against 328.36 kHz at 0.1 ns.
+* bypass=1 moved the bandwidth by 0.15 % at most over the corners and saves a fifth of the time.
 
 .param pin=-48
 .param a={sqrt(2*50*1e-3*10**(pin/10))}
@@ -63,6 +64,7 @@ xcore rf_p rf_n lo_ip lo_in lo_qp lo_qn dcoc_i_p dcoc_i_n dcoc_q_p dcoc_q_n
 
 .control
 set num_threads=1
+option bypass=1
 set wr_singlescale
 set wr_vecnames
 tran 0.25n 25u 5u 0.3n

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------
 # iip3_post.py   two-tone IIP3 from a coherent FFT
 # ----------------------------------------------------------------------
-"""Two-tone IIP3 of the mixer's I and Q paths from coherent FFT windows.
+"""Two-tone IIP3 of the mixer's I and Q paths from one coherent FFT window.
 
-Each IM3 side is referred to the input through its own IF gain (DR-5).
-A path's figure is its stronger IM3 side at its worst tone level (DR-21,
-DR-26).
+Each product is referred to the input through the IF gain at its own
+frequency (DR-5). A path prints its stronger side twice: iip3_dbm bounds
+the fifth-order part of each IM3 product by five times its IM5 neighbour
+(DR-33, DR-37), and iip3_im3_dbm reads IM3 alone. The tone level, LO,
+tones and window are read from the bench deck unless given.
 """
 
 import argparse
@@ -18,16 +20,22 @@ from dataclasses import dataclass
 
 import numpy as np
 
+ROOT          = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(
+                    os.path.abspath(__file__)))))
+DECK          = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3.sp")
+TRACE         = "iip3.dat"
+PATHS         = ("if_i", "if_q")
 LOAD_OHM      = 50.0
 MILLIWATT     = 1e-3
-LEVELS        = (("m25", -25.0), ("m37", -37.0))
-LO_HZ         = 100e6
-TONES_HZ      = (100.1e6, 100.13e6)
-WINDOW_S      = 100e-6
-PATHS         = ("if_i", "if_q")
 
-# The deck tells corners apart by supply alone, set to the mV
-SUPPLY_MATCH_V = 1e-3
+# For a memoryless odd polynomial, a5 adds 25/8 a5 A^5 to each IM3
+# product and 5/8 a5 A^5 to its IM5 neighbour.
+IM5_WEIGHT    = 5.0
+
+# The IF response is flat within a fraction of a dB over the 30 kHz
+# between the tones, so a larger spread means a tone is lost.
+TONE_SPREAD_DB = 3.0
+TONE_SPAN_BINS = 2
 
 # ngspice's wrdata prints nine significant digits, so each time value is
 # uncertain by about 1e-8 of its size on top of the step tolerance.
@@ -36,9 +44,12 @@ PRINTED_PRECISION = 1e-8
 WHOLE_SAMPLES     = 1e-3
 WHOLE_CYCLES      = 1e-6
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9, "t": 1e12}
+
 
 class PostError(RuntimeError):
-    """A trace cannot be read or does not allow a coherent reading."""
+    """A deck or trace cannot be read or does not allow a coherent reading."""
 
 
 # ----------------------------------------------------------------------
@@ -63,39 +74,115 @@ def power_dbm(volts):
 
 @dataclass(frozen=True)
 class Plan:
-    """IF frequencies (Hz) of the two tones and their IM3 products."""
+    """IF frequencies (Hz) of the two tones and their IM3 and IM5 products.
+
+    tone_low is the tone nearer the LO, im3_low and im5_low the products
+    on its side, rf_low and rf_high the RF tones they come from.
+    """
 
     tone_low:  float
     tone_high: float
     im3_low:   float
     im3_high:  float
+    im5_low:   float
+    im5_high:  float
+    rf_low:    float
+    rf_high:   float
 
     @property
     def frequencies(self):
-        return (self.tone_low, self.tone_high, self.im3_low, self.im3_high)
+        return (self.tone_low, self.tone_high, self.im3_low, self.im3_high,
+                self.im5_low, self.im5_high)
+
+    def tone_name(self, which):
+        frequency, rf = ((self.tone_low, self.rf_low) if which == 0
+                         else (self.tone_high, self.rf_high))
+        return f"the tone at {rf / 1e6:.6g} MHz ({frequency / 1e3:g} kHz IF)"
 
 
 def plan(lo, tones):
     """IF plan for an LO and two RF tones (Hz), in either order.
 
-    tone_low is the tone nearer the LO and im3_low the product beside it.
     Refuses tones on the LO or on both sides of it, and IF frequencies
     that coincide or fall at DC.
     """
-    offsets = sorted((tone - lo for tone in tones), key=abs)
+    ordered = sorted(tones, key=lambda tone: abs(tone - lo))
+    offsets = [tone - lo for tone in ordered]
     if offsets[0] == 0:
         raise PostError(f"a tone sits on the LO at {lo:g} Hz")
     if offsets[0] * offsets[1] < 0:
         raise PostError(f"the tones {tones[0]:g} and {tones[1]:g} Hz lie on both sides "
                         f"of the LO at {lo:g} Hz")
     low, high = (abs(offset) for offset in offsets)
-    frequencies = (low, high, abs(2 * low - high), 2 * high - low)
-    if frequencies[2] == 0:
-        raise PostError(f"the IM3 product beside {low:g} Hz falls at DC")
-    if len(set(frequencies)) < 4:
+    frequencies = (low, high, abs(2 * low - high), 2 * high - low,
+                   abs(3 * low - 2 * high), 3 * high - 2 * low)
+    if 0 in frequencies:
+        listed = ", ".join(f"{frequency:g}" for frequency in frequencies)
+        raise PostError(f"an IM3 or IM5 product falls at DC among {listed} Hz")
+    if len(set(frequencies)) < len(frequencies):
         listed = ", ".join(f"{frequency:g}" for frequency in frequencies)
         raise PostError(f"IF frequencies {listed} Hz are not distinct")
-    return Plan(*frequencies)
+    return Plan(*frequencies, *ordered)
+
+
+# ----------------------------------------------------------------------
+# Bench deck
+# ----------------------------------------------------------------------
+
+
+def spice_number(text):
+    """A SPICE number such as 10n, 100.13e6 or 105u, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise PostError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What the post script needs from the bench deck."""
+
+    level:  float     # dBm per tone
+    lo:     float     # Hz
+    tones:  tuple     # Hz, RF
+    window: float     # s
+
+
+def read_deck(path):
+    """Tone level, LO, tones and window of an iip3 deck.
+
+    The level is .param pin, the LO the inverse of .param period, the
+    tones the frequencies of its sin sources and the window the span
+    between the stop and start times of its tran lines. Refuses a deck
+    that lacks one, gives it twice with different values, or holds other
+    than two tone frequencies.
+    """
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"cannot read the deck {path}: {error}") from error
+
+    def parameter(name):
+        found = set(re.findall(rf"^\.param\b.*?\b{name}\s*=\s*([^\s{{}}]+)", text, re.M | re.I))
+        if len(found) != 1:
+            raise PostError(f"{path}: .param {name} is given {len(found)} times "
+                            f"as a number, not once")
+        return spice_number(found.pop())
+
+    level = parameter("pin")
+    lo = 1 / parameter("period")
+    tones = sorted({spice_number(match) for match in
+                    re.findall(r"^\s*v\S*\s+\S+\s+\S+\s+sin\s*\(\s*\S+\s+\S+\s+([^\s)]+)",
+                               text, re.M | re.I)})
+    if len(tones) != 2:
+        raise PostError(f"{path}: the sin sources hold {len(tones)} tone frequencies, not 2")
+    windows = {round(spice_number(stop) - spice_number(start), 15) for stop, start in
+               re.findall(r"^\s*tran\s+\S+\s+(\S+)\s+(\S+)", text, re.M | re.I)}
+    if len(windows) != 1:
+        raise PostError(f"{path}: its tran lines give {len(windows)} windows, not one")
+    return Bench(level, lo, tuple(tones), windows.pop())
 
 
 # ----------------------------------------------------------------------
@@ -173,7 +260,8 @@ def bins(frequencies, step, count):
     """FFT bin of each frequency (Hz) in a window of count samples of step (s).
 
     Refuses a frequency that does not complete a whole number of cycles
-    in the window or that lies at or above half the sample rate.
+    in the window or whose bin, or a bin within TONE_SPAN_BINS of it,
+    lies at or above half the sample rate.
     """
     span = step * count
     found = []
@@ -183,17 +271,11 @@ def bins(frequencies, step, count):
         if abs(cycles - whole) > WHOLE_CYCLES:
             raise PostError(f"{frequency:g} Hz makes {cycles:.6f} cycles in the "
                             f"{span:.6g} s window, not a whole number")
-        if 2 * whole >= count:
-            raise PostError(f"{frequency:g} Hz is at or above half the sample rate "
+        if 2 * (whole + TONE_SPAN_BINS) >= count:
+            raise PostError(f"{frequency:g} Hz is at or near half the sample rate "
                             f"of {1 / step:.6g} Hz")
         found.append(whole)
     return found
-
-
-def amplitudes(samples, indices):
-    """Peak amplitude 2 |X[k]| / N at each bin, rectangular window."""
-    spectrum = np.fft.rfft(samples)
-    return [2 * abs(spectrum[index]) / len(samples) for index in indices]
 
 
 # ----------------------------------------------------------------------
@@ -202,75 +284,125 @@ def amplitudes(samples, indices):
 
 
 @dataclass(frozen=True)
+class Side:
+    """One IM3 product and its IM5 neighbour, referred to the input (V)."""
+
+    im3: float
+    im5: float
+
+
+@dataclass(frozen=True)
 class Reading:
     """IIP3 of one path at one tone level."""
 
-    tag:       str
-    power:     float     # dBm per tone
-    iip3_low:  float     # dBm, from the IM3 beside the nearer tone
-    iip3_high: float     # dBm, from the IM3 beside the farther tone
-    im3:       float     # dBc, stronger side, input-referred
+    power:  float     # dBm per tone
+    low:    Side      # products beside the nearer tone
+    high:   Side      # products beside the farther tone
+    swing:  float     # V, peak differential output in the window
+    gains:  tuple     # dB, at the nearer and the farther tone
+
+    def _iip3(self, referred):
+        return self.power + (self.power - power_dbm(referred)) / 2
+
+    def iip3_im3_sides(self):
+        return [self._iip3(side.im3) for side in (self.low, self.high)]
+
+    def iip3_bound_sides(self):
+        return [self._iip3(side.im3 + IM5_WEIGHT * side.im5) for side in (self.low, self.high)]
+
+    def dbc(self, amplitude):
+        return 20 * math.log10(amplitude / peak_volts(self.power)) if amplitude > 0 else -math.inf
 
     @property
-    def iip3(self):
-        return min(self.iip3_low, self.iip3_high)
+    def gain_db(self):
+        return self.gains[0]
+
+    @property
+    def iip3_im3(self):
+        return min(self.iip3_im3_sides())
+
+    @property
+    def iip3_bound(self):
+        return min(self.iip3_bound_sides())
+
+    @property
+    def im3_dbc(self):
+        return self.dbc(max(self.low.im3, self.high.im3))
+
+    @property
+    def im5_dbc(self):
+        return self.dbc(max(self.low.im5, self.high.im5))
 
 
-def extrapolated_gain(frequency, tones, gains):
+def gain_at(frequency, tones, gains):
     """Gain (dB) at frequency (Hz) on the line through two tone gains (dB)."""
     (first, second), (gain_first, gain_second) = tones, gains
     return gain_first + (gain_second - gain_first) * (frequency - first) / (second - first)
 
 
-def reading(tag, power, frequency_plan, tone_amplitudes, im3_amplitudes, where):
-    """IIP3 at one level from output amplitudes (V) at the tone and IM3 bins.
+def check_tones(frequency_plan, spectrum, indices, where):
+    """Refuses a tone that is not the strongest bin near its own, or that
+    reads TONE_SPREAD_DB or more below the other, naming the tone."""
+    planned = set(indices)
+    magnitudes = np.abs(spectrum)
+    for which, index in enumerate(indices[:2]):
+        near = [other for other in range(index - TONE_SPAN_BINS, index + TONE_SPAN_BINS + 1)
+                if other > 0 and other not in planned]
+        louder = [other for other in near if magnitudes[other] >= magnitudes[index]]
+        if louder:
+            other = max(louder, key=lambda each: magnitudes[each])
+            ratio = magnitudes[other] / magnitudes[index] if magnitudes[index] else math.inf
+            raise PostError(f"{where}: {frequency_plan.tone_name(which)} is not in its bin, "
+                            f"the bin {other - index:+d} from it reads "
+                            f"{20 * math.log10(ratio):.1f} dB above it")
+    low, high = magnitudes[indices[0]], magnitudes[indices[1]]
+    spread = 20 * math.log10(max(low, high) / min(low, high))
+    if spread >= TONE_SPREAD_DB:
+        weaker = 0 if low < high else 1
+        raise PostError(f"{where}: {frequency_plan.tone_name(weaker)} reads {spread:.1f} dB "
+                        f"below the other, {TONE_SPREAD_DB:g} dB at most is a flat IF")
 
-    power is the tone level (dBm per tone). Each IM3 side is referred to
-    the input through the gain extrapolated to its own frequency. Refuses
-    a bin that reads exactly zero.
+
+def reading(power, frequency_plan, samples, step, where):
+    """IIP3 at one level from one path's samples over the coherent window.
+
+    power is the tone level (dBm per tone) and step the sample step (s).
+    Refuses a tone or IM3 bin that reads exactly zero and a lost tone.
     """
+    indices = bins(frequency_plan.frequencies, step, len(samples))
+    spectrum = np.fft.rfft(samples)
+    found = [2 * abs(spectrum[index]) / len(samples) for index in indices]
     names = ("tone", "tone", "IM3", "IM3")
-    for name, frequency, amplitude in zip(names, frequency_plan.frequencies,
-                                          (*tone_amplitudes, *im3_amplitudes)):
+    for name, frequency, amplitude in zip(names, frequency_plan.frequencies, found):
         if amplitude == 0:
             raise PostError(f"{where}: the {name} bin at {frequency:g} Hz reads exactly zero")
+    check_tones(frequency_plan, spectrum, indices, where)
 
     volts = peak_volts(power)
     tones = (frequency_plan.tone_low, frequency_plan.tone_high)
-    gains = [20 * math.log10(amplitude / volts) for amplitude in tone_amplitudes]
+    gains = [20 * math.log10(amplitude / volts) for amplitude in found[:2]]
 
-    sides = []
-    for frequency, amplitude in zip((frequency_plan.im3_low, frequency_plan.im3_high),
-                                    im3_amplitudes):
-        gain = extrapolated_gain(frequency, tones, gains)
-        referred = amplitude / 10 ** (gain / 20)
-        sides.append((power + (power - power_dbm(referred)) / 2, referred))
+    def referred(position):
+        gain = gain_at(frequency_plan.frequencies[position], tones, gains)
+        return found[position] / 10 ** (gain / 20)
 
-    strongest = max(referred for _, referred in sides)
-    return Reading(tag, power, sides[0][0], sides[1][0], 20 * math.log10(strongest / volts))
+    return Reading(power, Side(referred(2), referred(4)), Side(referred(3), referred(5)),
+                   float(np.max(np.abs(samples))), tuple(gains))
 
 
-def analyse(folder, levels, frequency_plan, seconds, paths):
-    """Readings per path, in path order, each a list in level order.
+def analyse(path, power, frequency_plan, seconds, paths):
+    """Readings of one trace file, in path order.
 
-    levels is a list of (tag, dBm per tone), read from iip3_TAG.dat in
-    folder, and seconds the window (s). Raises PostError for any file or
-    path that cannot be read.
+    power is the tone level (dBm per tone) and seconds the window (s).
+    Raises PostError for any file or path that cannot be read.
     """
-    readings = {path: [] for path in paths}
-    for tag, power in levels:
-        name = os.path.join(folder, f"iip3_{tag}.dat")
-        time, traces = read_trace(name, paths)
-        try:
-            step, count = window(time, seconds)
-            indices = bins(frequency_plan.frequencies, step, count)
-        except PostError as error:
-            raise PostError(f"{name}: {error}") from None
-        for path in paths:
-            found = amplitudes(traces[path][-count:], indices)
-            readings[path].append(reading(tag, power, frequency_plan, found[:2], found[2:],
-                                          f"{name}: {path}"))
-    return readings
+    time, traces = read_trace(path, paths)
+    try:
+        step, count = window(time, seconds)
+    except PostError as error:
+        raise PostError(f"{path}: {error}") from None
+    return [reading(power, frequency_plan, traces[name][-count:], step, f"{path}: {name}")
+            for name in paths]
 
 
 # ----------------------------------------------------------------------
@@ -295,80 +427,32 @@ def positive(text):
     return number
 
 
-def level(text):
-    match = re.fullmatch(r"(\w+)=(\S+)", text)
-    if not match:
-        raise argparse.ArgumentTypeError(f"level '{text}' is not TAG=DBM")
-    return match.group(1), finite(match.group(2))
-
-
-def supply_level(text):
-    match = re.fullmatch(r"(\w+)=(\S+)", text)
-    if not match:
-        raise argparse.ArgumentTypeError(f"supply level '{text}' is not TAG=VOLTS")
-    return match.group(1), positive(match.group(2))
-
-
-def levels_at_supply(levels, only_at, supply_text):
-    """The levels that this run's supply reads, in order.
-
-    levels: [(tag, dBm)]; only_at: {tag: volts} for levels that the deck
-    runs only at that supply; supply_text: SIGNOFF_VDD as set, or None.
-    Raises PostError where a supply is needed and is missing or not a
-    number, and for a tag of only_at that names no level.
-    """
-    if not only_at:
-        return list(levels)
-    unknown = sorted(set(only_at) - {tag for tag, _ in levels})
-    if unknown:
-        raise PostError(f"--only-at-supply names levels {unknown} that are not read")
-    if supply_text is None:
-        raise PostError("SIGNOFF_VDD is not set, so the levels run only at one supply are unknown")
-    try:
-        supply = float(supply_text)
-    except ValueError:
-        raise PostError(f"SIGNOFF_VDD '{supply_text}' is not a number") from None
-    if not math.isfinite(supply):
-        raise PostError(f"SIGNOFF_VDD '{supply_text}' is not a finite number")
-
-    kept = []
-    for tag, power in levels:
-        volts = only_at.get(tag)
-        if volts is not None and abs(supply - volts) > SUPPLY_MATCH_V:
-            print(f"iip3_post: {tag} runs only at {volts:g} V and this run is at {supply:g} V",
-                  file=sys.stderr)
-            continue
-        kept.append((tag, power))
-    if not kept:
-        raise PostError(f"no level runs at {supply:g} V")
-    return kept
-
-
 def arguments_of(argv):
-    parser = argparse.ArgumentParser(description="two-tone IIP3 from coherent FFT windows")
+    parser = argparse.ArgumentParser(description="two-tone IIP3 from a coherent FFT window")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
-    parser.add_argument("--level", type=level, action="append", metavar="TAG=DBM")
-    parser.add_argument("--only-at-supply", type=supply_level, action="append", default=[],
-                        metavar="TAG=VOLTS")
-    parser.add_argument("--lo", type=positive, default=LO_HZ, metavar="HZ")
-    parser.add_argument("--tones", type=positive, nargs=2, default=list(TONES_HZ),
-                        metavar="HZ")
-    parser.add_argument("--window", type=positive, default=WINDOW_S, metavar="SECONDS")
+    parser.add_argument("--trace", default=TRACE, metavar="FILE")
+    parser.add_argument("--deck", default=DECK, metavar="FILE")
+    parser.add_argument("--level", type=finite, metavar="DBM")
+    parser.add_argument("--lo", type=positive, metavar="HZ")
+    parser.add_argument("--tones", type=positive, nargs=2, metavar="HZ")
+    parser.add_argument("--window", type=positive, metavar="SECONDS")
     parser.add_argument("--paths", nargs="+", default=list(PATHS), metavar="NAME")
     arguments = parser.parse_args(argv)
 
-    arguments.level = arguments.level or list(LEVELS)
-    tags = [tag for tag, _ in arguments.level]
-    if len(set(tags)) < len(tags):
-        parser.error(f"a level tag is given twice: {' '.join(tags)}")
     if len(set(arguments.paths)) < len(arguments.paths):
         parser.error(f"a path is given twice: {' '.join(arguments.paths)}")
     if "time" in arguments.paths:
         parser.error("time is the scale, not a path")
-    supplies = [tag for tag, _ in arguments.only_at_supply]
-    if len(set(supplies)) < len(supplies):
-        parser.error(f"a supply level is given twice: {' '.join(supplies)}")
-    arguments.only_at_supply = dict(arguments.only_at_supply)
+    given = (arguments.level, arguments.lo, arguments.tones, arguments.window)
+    if any(value is None for value in given):
+        try:
+            bench = read_deck(arguments.deck)
+        except PostError as error:
+            parser.error(str(error))
+        arguments.level = bench.level if arguments.level is None else arguments.level
+        arguments.lo = bench.lo if arguments.lo is None else arguments.lo
+        arguments.tones = list(bench.tones) if arguments.tones is None else arguments.tones
+        arguments.window = bench.window if arguments.window is None else arguments.window
     try:
         arguments.plan = plan(arguments.lo, tuple(arguments.tones))
     except PostError as error:
@@ -378,26 +462,28 @@ def arguments_of(argv):
 
 def main(argv=None):
     arguments = arguments_of(argv)
+    path = os.path.join(arguments.folder, arguments.trace)
     try:
-        levels = levels_at_supply(arguments.level, arguments.only_at_supply,
-                                  os.environ.get("SIGNOFF_VDD"))
-        readings = analyse(arguments.folder, levels, arguments.plan,
-                           arguments.window, arguments.paths)
+        readings = analyse(path, arguments.level, arguments.plan, arguments.window,
+                           arguments.paths)
     except PostError as error:
         print(f"iip3_post: {error}", file=sys.stderr)
         return 1
 
     # Every figure is known before the first is printed, so a failure
     # leaves no iip3_dbm line behind.
-    low_khz, high_khz = arguments.plan.im3_low / 1e3, arguments.plan.im3_high / 1e3
-    for path in arguments.paths:
-        for each in readings[path]:
-            print(f"iip3_post: {path} at {each.tag} ({each.power:g} dBm): IIP3 "
-                  f"{each.iip3_low:.3f} dBm from {low_khz:g} kHz, "
-                  f"{each.iip3_high:.3f} dBm from {high_khz:g} kHz", file=sys.stderr)
-            print(f"iip3_{each.tag}_dbm = {each.iip3:.3f}")
-            print(f"im3_{each.tag}_dbc = {each.im3:.3f}")
-        print(f"iip3_dbm = {min(each.iip3 for each in readings[path]):.3f}")
+    frequency_plan = arguments.plan
+    sides = f"{frequency_plan.im3_low / 1e3:g} and {frequency_plan.im3_high / 1e3:g} kHz"
+    for name, each in zip(arguments.paths, readings):
+        im3 = ", ".join(f"{value:.3f}" for value in each.iip3_im3_sides())
+        bound = ", ".join(f"{value:.3f}" for value in each.iip3_bound_sides())
+        print(f"iip3_post: {name} at {each.power:g} dBm per tone: IIP3 from IM3 {im3} dBm "
+              f"and with the IM5 bound {bound} dBm at {sides}", file=sys.stderr)
+        print(f"iip3_dbm = {each.iip3_bound:.3f}")
+        print(f"iip3_im3_dbm = {each.iip3_im3:.3f}")
+        print(f"im3_dbc = {each.im3_dbc:.3f}")
+        print(f"im5_dbc = {each.im5_dbc:.3f}")
+        print(f"swing_v = {each.swing:.4f}")
     return 0
 
 

@@ -4,8 +4,9 @@
 
 SHELL   := /bin/bash
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
+WORKERS ?= 6
 
-.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
+.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor levers
 
 # Tables land in build/study/ at the repository root
 gm: gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
@@ -30,3 +31,11 @@ headroom:
 
 ron:
 	$(PYTHON) study.py ron
+
+# IIP3 bench floor against its cost, and the bypass lever on conv and bw
+floor:
+	$(PYTHON) floor.py run --workers $(WORKERS)
+	$(PYTHON) floor.py table
+
+levers:
+	$(PYTHON) levers.py --workers $(WORKERS)

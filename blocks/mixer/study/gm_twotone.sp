@@ -8,6 +8,7 @@
 .param pin=-25
 .param a={sqrt(2*50*1e-3*10**(pin/10))}
 .param rf=5k cf=80p cc=20p gon=0.1 tcm=0.5
+.param period=10n
 
 vdd   vdd   0     {vdd}
 iref  vdd   iref  10u
@@ -24,10 +25,10 @@ ccp   gm_p  sw_p  {cc}
 ccn   gm_n  sw_n  {cc}
 
 * 25% LO phases I+, Q+, I-, Q-, 2.45 ns on from mid-edge to mid-edge
-vlo1  lo_ip 0  pulse(0 1 0     50p 50p 2.4n 10n)
-vlo2  lo_qp 0  pulse(0 1 2.5n  50p 50p 2.4n 10n)
-vlo3  lo_in 0  pulse(0 1 5n    50p 50p 2.4n 10n)
-vlo4  lo_qn 0  pulse(0 1 7.5n  50p 50p 2.4n 10n)
+vlo1  lo_ip 0  pulse(0 1 0     50p 50p 2.4n {period})
+vlo2  lo_qp 0  pulse(0 1 2.5n  50p 50p 2.4n {period})
+vlo3  lo_in 0  pulse(0 1 5n    50p 50p 2.4n {period})
+vlo4  lo_qn 0  pulse(0 1 7.5n  50p 50p 2.4n {period})
 
 * ideal switches as LO-controlled conductances
 bi1   sw_p  ti_p  i = v(sw_p, ti_p) * {gon} * v(lo_ip)

@@ -200,7 +200,7 @@ def select(arguments):
         sizes = {name: {"m": n_aux} for name in ("XMN3", "XMN4", "XMN5", "XMN6")}
         sizes.update({name: {"m": p_aux} for name in ("XMP3", "XMP4", "XMP5", "XMP6")})
         folder = os.path.join(OUTPUT, "select", f"{n_aux}_{p_aux}_{corner}")
-        figures = _two_tone_run(Point(sizes=sizes), corner, folder, deck, ["--level", "m25=-25"])
+        figures = _two_tone_run(Point(sizes=sizes), corner, folder, deck, [-25])
         print(f"{n_aux} {p_aux} {corner} {figures['iip3_dbm'][0]}", flush=True)
         return job, figures["iip3_dbm"][0]
 
@@ -233,12 +233,18 @@ def _two_tone_run(point, corner, folder, deck, levels):
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"two-tone run failed in {folder}; see run.log")
-    post = subprocess.run([sys.executable, POST, "--folder", folder, *levels], capture_output=True, text=True)
-    if post.returncode != 0:
-        raise RuntimeError(f"iip3_post.py failed in {folder}: {post.stderr.strip()}")
     figures = {"cpu_s": usage.ru_utime + usage.ru_stime}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
+    for level in levels:
+        tag = f"m{-level}"
+        post = subprocess.run([sys.executable, POST, "--folder", folder, "--deck", DECK,
+                               "--trace", f"iip3_{tag}.dat", "--level", f"{level}"],
+                              capture_output=True, text=True)
+        if post.returncode != 0:
+            raise RuntimeError(f"iip3_post.py failed in {folder}: {post.stderr.strip()}")
+        for name, value in re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M):
+            figures.setdefault(name.replace("iip3_im3", f"iip3_{tag}"), []).append(float(value))
+    figures["iip3_dbm"] = [min(pair) for pair in zip(*(figures[f"iip3_m{-level}_dbm"]
+                                                         for level in levels))]
     return figures
 
 
@@ -256,7 +262,7 @@ def _two_tone_row(state, corner):
     folder = os.path.join(OUTPUT, "two_tone", f"{state}_{corner}")
     with open(DECK, encoding="utf-8") as stream:
         deck = stream.read()
-    figures = _two_tone_run(Point(auxiliary=state), corner, folder, deck, [])
+    figures = _two_tone_run(Point(auxiliary=state), corner, folder, deck, LEVELS)
     cpu = figures["cpu_s"]
     print(f"{state} {corner} {figures['iip3_dbm']}", flush=True)
 

@@ -5,6 +5,7 @@
 * per tone, where P = 10 log10(Vp^2 / (2 x 50 ohm x 1 mW)).
 
 .param pin = -25
+.param period = 10n
 .param vp  = {sqrt(2 * 50 * 1e-3 * pwr(10, pin / 10))}
 .param a1  = 0.01
 .param a3  = -0.2

@@ -5,6 +5,7 @@
 * where P = 10 log10(Vp^2 / (2 x 50 ohm x 1 mW)).
 
 .param pin = -37
+.param period = 10n
 .param vp  = {sqrt(2 * 50 * 1e-3 * pwr(10, pin / 10))}
 
 V_tone1  rf   mid  SIN(0 {vp} 100.1MEG)

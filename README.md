@@ -7,10 +7,11 @@ by the machine's `signoff` command. Two blocks will be built with it, an FM
 I/Q passive mixer for 76 to 108 MHz and a 6-bit current DAC that corrects
 the mixer's DC offset. This release holds the library core, the
 primitive gallery, the schematic-level study of the mixer's Gm stage and the
-mixer core's schematic, judged for gain, I/Q order and start-up at every
-corner. The
-two blocks are configured for sign-off but not drawn yet, and every part
-still missing stands in `signoff/pending`.
+mixer core's schematic. The core is judged at every corner for gain, I/Q
+order, start-up, IF bandwidth and IIP3, the specification's IIP3 row on the
+figure that bounds the fifth-order part, and the guaranteed IIP3 at tt on the
+third-order products alone. The two blocks are configured for sign-off but
+not drawn yet, and every part still missing stands in `signoff/pending`.
 
 ## 1. Commands
 
@@ -34,6 +35,7 @@ the table below.
 | `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
 | `make unit` | pytest alone |
 | `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
+| `make floor` | the `iip3` bench's floor against its cost and the bypass lever on `conv` and `bw`, outside CI, about 12 CPU hours, tables in `build/study/` |
 | `make bench-library` | times `redpal` against the kit's Magic nfet generator on one unit, a 64 x 64 unit array and a 16-finger pair, outside CI, about 9 CPU seconds |
 
 ## 2. Tools the project needs
@@ -207,7 +209,10 @@ is one arrayed placement at its own unit's size with no labels, while
 closed tap ring of the right kind drawn in its own cell and strapped in
 li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
 gallery's capacitance rows. `blocks/mixer/benches/iip3_post.py` reads the
-IIP3 of each mixer path from a coherent FFT of a two-tone run,
+IIP3 of each mixer path from a coherent FFT of a two-tone run, once from the
+IM3 products alone and once with each bounded by five times its IM5
+neighbour, and refuses a trace whose tones are not where the bench deck puts
+them,
 `blocks/mixer/benches/bw_post.py` interpolates the -3 dB point of each path
 from a multitone run, and `blocks/mixer/study/gm_fit.py` fits the Gm stage's
 third-order term. The tests in `tests/` cover these, the rule
@@ -217,7 +222,8 @@ section 5, each drawn unit's nets read back by connectivity against the
 placement record, the unit array's record against its drawn instances and
 the trace of each unit to its net by KLayout's connectivity extraction, the
 library benchmark's shape counts and failed Magic runs, the IIP3 post
-script against hand values and ngspice, the
+script against polynomials of known a1, a3 and a5 and against ngspice, the
+`iip3` bench's quad-gate timing, the
 bandwidth post script against RC poles of known frequency, the Gm
 stage fit, and the `conv` bench's measurement on a stand-in core of known
 gain and phase. `signoff/budget.md` counts the CPU minutes of every CI run.

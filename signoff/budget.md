@@ -5,46 +5,47 @@
 This budget counts every simulation that CI runs, with its simulated length,
 its rate and its CPU minutes. CI must end within 60 minutes on 2 cores, so all
 of CI may spend at most 100 CPU minutes (REDPAL Architecture, section 5.6).
-The budget is kept by these counted lengths and never by a timed test. `make
-test` prints the CPU time of each sign-off run for information.
+The mixer's own run should take at most 60 of them. The budget is kept by
+these counted lengths and never by a timed test. `make test` prints the CPU
+time of each sign-off run for information.
 
 ## 2. Runs
 
-The table lists the runs of one CI pass. Rates are CPU seconds per simulated
-microsecond with one thread, model loads included, measured on the schematic
-of `mixer_core` by `signoff sim` at the corners named. The CPU minutes of
-`conv`, `bw` and `iip3` are the user time of `signoff sim` over all their
-corners. Each fault run reruns the row it targets at that row's corners.
+The table lists the runs of one CI pass. The CPU seconds of each bench run
+come from the study runs of FM I/Q Passive Mixer Design Note, sections 5.4
+to 5.6, which run the same decks on the schematic of `mixer_core` with one
+thread, model loads included, beside up to seven other runs on eight cores.
+Each fault run reruns the row it targets at that row's corners. The pytest
+row is the user and system time of `make unit`, and the gallery row keeps
+the figure of the commit that last changed it.
 
-| Run | Cell | Corners | Length each | Rate (CPU s/us) | CPU min |
+| Run | Cell | Corners | Length each | CPU s each | CPU min |
 |---|---|---|---|---|---|
-| pytest, with the IIP3 decks and the conv stand-in | none | none | fixed decks | not a rate | 1.9 |
+| pytest, with the IIP3 decks, the gate timing and the conv stand-in | none | none | fixed decks | not a rate | 1.8 |
 | gallery sign-off | twelve primitives | none | DRC, LVS, extraction, four capacitance benches | not a rate | 0.4 |
-| `conv` | mixer_core | 3 | 15 us, 0.3 ns cap | 5.8 | 4.4 |
-| `bw` | mixer_core | 3 | 25 us, 0.3 ns cap | 6.1 | 7.6 |
-| `iip3`, -25 dBm | mixer_core | 3 | 105 us, 0.3 ns cap | 5.6 | 29.2 |
-| `iip3`, -37 dBm | mixer_core | `tt` | 105 us, 0.3 ns cap, reltol 1e-4 | 8.3 | 14.5 |
-| `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | 4.8 (`ss_hot`) | 7.2 |
-| fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 4.7 | 7.1 |
-| fault `aux_half_width`, reruns `iip3` | mixer_core | `tt` | both levels, 105 us each | 6.9 | 24.2 |
+| `conv`, bypass | mixer_core | 3 | 15 us, 0.3 ns cap | 74 to 89 | 4.1 |
+| `bw`, bypass | mixer_core | 3 | 25 us, 0.3 ns cap | 136 to 153 | 7.2 |
+| `iip3` at `tt` | mixer_core | 1 | 105 us on a 1/30 ns grid, 3.0 M points | 1551 | 25.9 |
+| `iip3` at `ss_hot` and `ff_cold` | mixer_core | 2 | 105 us on a 0.25 ns grid, 0.40 M points | 247, 260 | 8.5 |
+| `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | about 144 | 7.2 |
+| fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 142 | 7.1 |
+| fault `aux_half_width`, reruns `iip3` | mixer_core | `tt` | 105 us on a 1/30 ns grid | 1558 | 26.0 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 96.5 |
+| total | | | | | 88.2 |
 
-The `iip3` rows split the 2620 CPU s that the bench took over its three
-corners, of which the `tt` run with both levels took 1453 s in the fault's
-own run. The pytest and gallery rows are the user and system time of `make
-unit` and `make gallery` on this machine. The whole `.ci/run` of the commit
-that added the `iip3` and `bw` benches took 97.9 CPU minutes of user time on
-a fresh clone (`time bash .ci/run`, with other simulations sharing the
-machine), of which 96.0 in the mixer run, against 93.3 counted for it here
-before the gallery and pytest rows grew. The rest of the 100 CPU minutes,
-about 3.5, cannot hold the
-`supply` and `noise` benches, the extraction of the drawn blocks or the DAC.
-The second IIP3 level at `ss_hot` and `ff_cold` already runs outside CI for
-this reason, and the pending row `plan:budget` names what must change before
-those runs land.
+The `startup` rows keep the figures of the commit that added that bench,
+since neither deck changed.
 
-## 3. Not yet counted
+## 3. Over the aim
+
+The mixer's run is counted at 86.0 CPU minutes against the 60 it should
+take, and the whole of CI at 88.2 against 100. The two runs at `tt` on the
+1/30 ns grid take 51.9 of them, the guarantee row's and its fault's. Neither
+can move to a cheaper grid, since no grid coarser than 1/30 ns reads within
+0.5 dB of a finer one at `tt` (FM I/Q Passive Mixer Design Note, section
+5.4). What is left to cut is named in the pending row `plan:budget`.
+
+## 4. Not yet counted
 
 The benches not yet written are `supply`, `noise` and the DAC's `linearity`
 and `carry`. The extracted rates of `mixer_core` and `mixer_top` are not

@@ -372,8 +372,10 @@ between 85 and 95 degrees.
 
 ### 4.2 LO envelope
 
-The core's benches drive the quad gates with trapezoidal pulses. Until the LO
-generator is built, the envelope below is provisional. Its values round
+The core's benches drive the quad gates with trapezoidal pulses, except `iip3`,
+whose B sources draw logistic edges of the same 50 % crossings and 10 to 90 %
+time (section 5.1). Until the LO generator is built, the envelope below is
+provisional. Its values round
 outward the figures of the divide-by-4 probe that REDPAL Architecture, section
 5.3 reports (gaps of 22 to 157 ps, duty of 23.3 to 24.9 %, slowest edge 158
 ps). The duty is each phase's on-time between its 50 % points over the LO
@@ -465,20 +467,36 @@ counts every CI run.
 
 ### 5.1 Benches
 
-The `iip3` bench drives `mixer_core` with tones at 100.1 and 100.13 MHz, LO
-100 MHz, and the quad gates at the envelope's largest gap of 160 ps and
-longest edge of 160 ps. Each level settles for 500 LO periods and then runs
-exactly 100 us, on which 70, 100, 130 and 160 kHz fall on bins, with the step
-capped at 0.3 ns (DR-7). The first level is -25 dBm per tone at every corner.
-The second level, -37 dBm (DR-21, DR-26), runs in CI at `tt` only, which the
-deck tells apart by its 1.8 V supply, because the counted budget cannot hold
-it at three corners (section 5.5). `iip3_post.py` prints the lower figure of
-the levels that ran, from the stronger IM3 side of each path (DR-5).
+The `iip3` bench drives `mixer_core` with tones at 100.1 and 100.13 MHz of
+-25 dBm each, LO 100 MHz, and the quad gates at the envelope's largest gap of
+160 ps and longest edge of 160 ps. It settles for 500 LO periods and then runs
+exactly 100 us, on which the tones at 100 and 130 kHz, the IM3 products at 70
+and 160 kHz and the IM5 products at 40 and 190 kHz fall on bins. The gates are
+B sources with logistic edges of the same 50 % crossings and 10 to 90 % time as
+the trapezoids of the other benches. They set no breakpoints, so with trtol
+1000 every time step is the step cap, and the grid is fixed and divides the
+2.5 ns between gates (DR-43). The deck runs one level at every corner, on the
+grid that sections 5.4 and 5.5 choose for that corner.
+
+`iip3_post.py` refers each product to the input through the gain at its own
+frequency and prints two figures per path from the same FFT (DR-5, DR-37).
+`iip3_im3_dbm` reads the stronger IM3 product alone. `iip3_dbm` bounds the
+fifth-order part of each IM3 product by five times its IM5 neighbour (40 kHz
+beside 70 kHz, 190 kHz beside 160 kHz), since a memoryless a5 adds 25/8 a5 A^5
+to IM3 and 5/8 a5 A^5 to IM5, and reads the stronger side of |IM3| + 5 |IM5|.
+The specification's `iip3` row judges `iip3_dbm` at every corner, and the
+guarantee row `iip3_guarantee_tt`, the half-width fault and every comparison
+judge `iip3_im3_dbm`, because the bound also counts the simulator's IM5. The
+bench also prints the stronger IM3 and IM5 products in dBc and the peak
+differential IF swing `swing_v`. The script refuses a trace whose tones are not
+the strongest bins near their own or lie 3 dB or more apart, and reads its
+tone level, tones and window from the bench deck.
 
 The `bw` bench drives fourteen tones at 50 to 1000 kHz offsets, -48 dBm each,
 in one 20 us window after 5 us of settling, with the quad gates at the
 envelope's smallest gap of 20 ps and longest edge. `bw_post.py` finds the
 -3 dB point against the largest tone gain, which is the 50 kHz tone's (DR-6).
+`conv` and `bw` run with bypass=1 (section 5.6).
 
 ### 5.2 Bandwidth
 
@@ -500,87 +518,207 @@ a one-off run of the bench's own folder.
 
 ### 5.3 IIP3
 
-The table gives the IIP3 of each path at each level. The -25 dBm level at
-every corner and the -37 dBm level at `tt` come from `signoff sim
-signoff/mixer.toml iip3 --schematic`. The -37 dBm level at `ss_hot` and
-`ff_cold` comes from that run's own folders, run once more with ngspice with
-the first level taken out and the supply test set true, which is how it is
-run outside CI.
+The table gives the figures of the `iip3` bench at each corner, from `signoff
+run signoff/mixer.toml` on the schematic of `mixer_core`, run under `time` on
+the working tree of this change. The IM3 and IM5 columns give the stronger
+product of each kind over both paths, in dBc of the input tone.
 
-| Corner | -25 dBm, I and Q (dBm) | -37 dBm, I and Q (dBm) | Printed in CI (dBm) |
-|---|---|---|---|
-| `tt` | 10.22, 10.01 | 6.57, 5.45 | 5.45 |
-| `ss_hot` | 12.32, 12.31 | 2.91, 3.05 | 12.31 |
-| `ff_cold` | 10.96, 11.08 | 7.12, 5.87 | 10.96 |
+| Corner | Grid | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
+|---|---|---|---|---|---|---|
+| `tt` | 1/30 ns | 10.701, 10.682 | 12.863, 12.859 | -75.7 | -93.2 | 0.408, 0.409 |
+| `ss_hot` | 0.25 ns | 6.074, 6.083 | 8.974, 9.055 | -67.9 | -82.2 | 0.384, 0.384 |
+| `ff_cold` | 0.25 ns | 4.236, 4.659 | 7.722, 7.825 | -65.4 | -77.6 | 0.448, 0.447 |
 
-The -25 dBm level reads the circuit. At `tt` the Q path read +10.0 dBm with the
-default tolerance, +10.75 dBm with reltol of 1e-4 and +11.4 dBm on a fixed
-0.3 ns grid, so the three ways agree within 1.4 dB. The
-Gm stage alone read +20.9 dBm at `tt` in its two-tone study (section 3.5), so
-the quads and TIAs take about 10 dB of it. The row of +3 dBm is met at this
-level with 7.0 dB to spare at the worst corner.
+The specification's row of +3 dBm holds on `iip3_dbm` with 1.24 dB to spare
+at `ff_cold`, and the guarantee row at `tt` on `iip3_im3_dbm` with 9.86 dB.
+Neither figure is converged (section 5.4), and at `ss_hot` and `ff_cold` the
+0.25 ns grid reads below the 1/30 ns grid (section 5.5), so the two outer
+corners are judged on a low figure. The peak differential swing of 0.38 to
+0.45 V is what the TIA outputs near 0.5 V must carry (REDPAL Architecture,
+section 5.3).
 
-The -37 dBm level reads the simulator. A third-order product extrapolated
-from the -25 dBm level would sit near -94 dBc at `tt` and -99 dBc at
-`ss_hot`, and what the level reads lies 9 to 19 dB above that (section 5.4).
-Its figures are therefore lower bounds of the circuit's IIP3. The one at
-`ss_hot`, outside CI, falls under the row on the I path with the bench's
-tolerance and meets it with a tighter one (section 5.4). That case is listed
-in `signoff/pending` with its figures.
+### 5.4 The floor against the cost at `tt`
 
-### 5.4 The simulator's false IM3
+A figure of a switched core depends on the simulator's setting (DR-31,
+DR-38). A setting counts as converged for a core when a run three times
+tighter reads each IM3 product of each path within 0.5 dB. On a fixed grid
+three times tighter means a third of the step, and with the pulse gates a
+third of reltol. Every core that a later comparison or sizing uses (real or
+ideal TIAs, a redesign, a point near the null) is shown converged for itself
+at each corner that it uses. One core's setting says nothing of another's,
+since going from 1/30 to 1/90 ns moved the real core's IM3 by 0.9 dB and the
+ideal-TIA core's by 24 dB (DR-39).
 
-Runs outside the Makefile tried the -37 dBm level at `tt` in several ways,
-each on a copy of the bench's own run folder with one setting changed. Most
-copies also filtered the outputs at 5 MHz ahead of sampling, which read the
-same -71.0 dBc as the bench without filters. The table gives the stronger IM3
-side of the Q path and its IIP3 from `iip3_post.py`.
+The tables give the cases of `make -C blocks/mixer/study floor` at `tt` and
+-25 dBm per tone, as `python3 floor.py table` wrote them from the run
+folders. Each case runs the bench deck with its own gate sources, tolerance,
+step and TIA, and with the kit's `set ngbehavior=hsa` as `signoff` runs it.
+A pulse case drives the gates with the first bench's trapezoids of the same
+envelope, with the step capped at 0.3 ns and the trace sampled every
+0.25 ns. A smooth case drives the bench's logistic gates on a fixed grid of
+the step named (100ps is 0.1 ns, 33ps is 1/30 ns, 11ps is 1/90 ns). A case
+without a tolerance in its name runs ngspice's default reltol of 1e-3. The
+ideal TIA is a VCVS of gain 1e5 with the same Rf, Cf and 10 pF, a study
+netlist and never a signed-off cell. The IM3 columns give each product in
+dBc of the input tone, the IIP3 columns `iip3_im3_dbm` and `iip3_dbm`, and
+the gain is the 100 kHz tone's on the I path. CPU s is the run's own user
+and system time with one thread, beside up to seven other runs on eight
+cores.
 
-| Attempt | Setting | IM3 (dBc) | IIP3 (dBm) |
-|---|---|---|---|
-| 1 | default tolerance, 0.3 ns cap | -71.0 | -1.5 |
-| 2 | default tolerance, 0.1 ns cap | -77.2 | +1.6 |
-| 3 | Gear integration, 0.3 ns cap | -69.2 | -2.4 |
-| 4 | fixed grid (trtol 1000) at 0.3 and 0.1 ns | -77.8 | +1.9 |
-| 5 | reltol 1e-4, 0.3 ns cap | -84.7 | +5.3 |
-| 6 | reltol 1e-4 with abstol 1e-14, vntol 1e-8, chgtol 1e-17 | -84.6 | +5.3 |
-| 7 | reltol 1e-4 set after reset, 5 us settling, as the bench runs it | -85.0 | +5.5 |
+The first table gives the core as drawn.
 
-A product of the circuit would keep its level when the step or the tolerance
-changes, and fall by 24 dB from -25 to -37 dBm. These do neither. IM3 stays
-at -71 dBc at both levels with the default tolerance, and moves with the step
-and the tolerance. On a fixed grid it stays at -78 dBc from 0.3 to 0.1 ns,
-since there the LO edges are resolved by ngspice's steps after each
-breakpoint and not by the cap. A shorter run, with tones at 100.2 and 100.3
-MHz and a 10 us window so that a fine grid fits, read the 100 kHz IM3 of the
-I path at -77.6 dBc on fixed grids of 0.3 and 0.05 ns, -82.9 dBc at 0.025
-ns, and -81.9 dBc with reltol 1e-4 and the 0.3 ns cap, so it keeps falling as
-the edges are resolved. The bench takes setting 7, whose false products sit
-near -85 dBc at `tt` and cap the level near +5.5 dBm.
+| Case | IM3 I 70k | IM3 I 160k | IM3 Q 70k | IM3 Q 160k | IIP3 IM3 I | IIP3 IM3 Q | IIP3 bound I | IIP3 bound Q | Gain I | Points (M) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| real_pulse_default | -73.7 | -70.4 | -73.6 | -70.0 | +10.22 | +10.01 | +6.76 | +6.87 | 21.159 | 1.07 | 612 |
+| real_pulse_1e-04 | -74.5 | -72.0 | -73.6 | -71.9 | +10.98 | +10.96 | +9.58 | +9.54 | 21.154 | 1.48 | 1034 |
+| real_pulse_3e-05 | -77.5 | -73.7 | -76.6 | -74.2 | +11.87 | +12.09 | +10.15 | +9.90 | 21.152 | 1.96 | 1531 |
+| real_pulse_1e-05 | -80.3 | -75.7 | -79.4 | -76.1 | +12.84 | +13.06 | +10.56 | +10.13 | 21.155 | 2.62 | 2013 |
+| real_pulse_3e-06 | -78.5 | -75.3 | -78.2 | -75.5 | +12.65 | +12.73 | +10.46 | +10.50 | 21.160 | 3.67 | 2826 |
+| real_pulse_1e-04_bypass | -74.4 | -72.0 | -74.1 | -71.8 | +11.00 | +10.88 | +9.91 | +9.46 | 21.156 | 1.48 | 843 |
+| real_smooth_100ps_default | -77.9 | -74.4 | -77.2 | -74.8 | +12.21 | +12.39 | +7.00 | +7.05 | 21.215 | 1.00 | 482 |
+| real_smooth_100ps_1e-04 | -77.5 | -74.7 | -77.5 | -74.7 | +12.34 | +12.33 | +8.86 | +8.86 | 21.214 | 1.00 | 585 |
+| real_smooth_100ps_3e-05 | -77.5 | -74.6 | -77.5 | -74.6 | +12.28 | +12.28 | +8.81 | +8.80 | 21.208 | 1.00 | 615 |
+| real_smooth_33ps_1e-04 | -77.4 | -75.7 | -77.4 | -75.7 | +12.86 | +12.86 | +10.70 | +10.68 | 21.207 | 3.00 | 1551 |
+| real_smooth_11ps_1e-04 | -76.7 | -74.8 | -76.7 | -74.8 | +12.42 | +12.42 | +10.59 | +10.58 | 21.204 | 9.00 | 4932 |
 
-At `ss_hot` the same setting read +2.91 and +3.05 dBm at -37 dBm, outside
-CI. Two more runs there, on the same folder, read +6.46 and +6.07 dBm with
-reltol of 3e-5 and +5.98 and +5.90 dBm with 1e-5, at 1130 and 1505 CPU s
-against 783 s. The reading rose by 3.4 dB and then stayed near -86 dBc, so
-the first one was the tolerance's and not the circuit's. The CI budget of
-section 5.5 cannot hold reltol of 3e-5 at `tt`, which would add about 13 CPU
-minutes with the fault's rerun, so the bench keeps 1e-4 and the runs outside
-CI take 3e-5.
+The second table gives the same core with ideal TIAs.
 
-### 5.5 Half-width fault and cost
+| Case | IM3 I 70k | IM3 I 160k | IM3 Q 70k | IM3 Q 160k | IIP3 IM3 I | IIP3 IM3 Q | IIP3 bound I | IIP3 bound Q | Gain I | Points (M) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ideal_pulse_1e-04 | -87.5 | -88.3 | -91.6 | -88.4 | +18.75 | +19.21 | +10.83 | +12.15 | 21.532 | 1.52 | 706 |
+| ideal_pulse_3e-05 | -90.0 | -90.7 | -89.5 | -90.4 | +19.99 | +19.75 | +14.16 | +14.20 | 21.527 | 1.94 | 978 |
+| ideal_pulse_1e-05 | -94.8 | -95.9 | -95.4 | -95.2 | +22.42 | +22.59 | +13.32 | +13.10 | 21.526 | 2.61 | 1496 |
+| ideal_pulse_3e-06 | -103.8 | -104.3 | -104.8 | -102.9 | +26.88 | +26.44 | +13.50 | +13.19 | 21.526 | 3.54 | 2272 |
+| ideal_smooth_100ps_1e-04 | -80.2 | -80.3 | -80.2 | -80.3 | +15.09 | +15.10 | +12.02 | +12.00 | 21.639 | 1.00 | 323 |
+| ideal_smooth_100ps_3e-05 | -83.8 | -83.5 | -83.7 | -83.6 | +16.74 | +16.80 | +10.95 | +10.89 | 21.562 | 1.00 | 327 |
+| ideal_smooth_33ps_1e-04 | -71.6 | -73.1 | -70.8 | -71.7 | +10.82 | +10.38 | +6.20 | +6.40 | 21.596 | 3.00 | 809 |
+| ideal_smooth_11ps_1e-04 | -95.8 | -95.7 | -95.9 | -95.8 | +22.83 | +22.89 | +13.68 | +13.68 | 21.586 | 9.02 | 2891 |
+
+No setting tried is converged for the core as drawn. On the fixed grid,
+1/30 ns against 1/90 ns moved the IM3 products by 0.7 dB at 70 kHz and
+0.9 dB at 160 kHz, and 0.1 ns against 1/30 ns moved the 160 kHz product by
+1.0 dB. With the pulse gates, reltol 1e-5 against 3e-6 moved the 70 kHz
+products by 1.8 and 1.2 dB, and each threefold step from 1e-4 to 1e-5 moved
+them by about 3 dB. On the fixed grid reltol hardly matters, since 1e-4
+and 3e-5 at 0.1 ns read within 0.1 dB. Bypass moved the IM3 products of the pulse
+case at 1e-4 by up to 0.5 dB and its IIP3 from IM3 alone by 0.08 dB, and
+saved 18 % of its time. The IIP3 from IM3 alone
+of the four tightest cases (pulse at 1e-5 and 3e-6, grids of 1/30 and
+1/90 ns) lies between +12.42 and +13.06 dBm, and the gain within 0.06 dB.
+
+The bench runs `tt` on the 1/30 ns grid at reltol 1e-4, the tightest that
+the CI budget holds. Its IIP3 from IM3 alone reads 0.44 dB above the
+1/90 ns grid and 0.21 dB above the pulse case at 3e-6, and that miss stands
+in `signoff/pending` with these figures.
+
+The ideal-TIA core is further from convergence. Every tightening lowered its
+IM3, from -87.5 dBc at reltol 1e-4 to -103.8 dBc at 3e-6 with the pulse
+gates, and from -71.6 dBc on 1/30 ns to -95.8 dBc on 1/90 ns. No comparison
+of the real and the ideal-TIA core stands on these settings, so the study of
+the back end must first find a setting that converges for both (DR-39).
+
+### 5.5 Corners and the fifth-order products
+
+The table gives the core as drawn at `ss_hot` and `ff_cold`, from the same
+study, with the pulse gates at the default tolerance and at 3e-6 beside two
+grids.
+
+| Case | IM3 I 70k | IM3 I 160k | IM3 Q 70k | IM3 Q 160k | IIP3 IM3 I | IIP3 IM3 Q | IIP3 bound I | IIP3 bound Q | Gain I | Points (M) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| real_pulse_default_ss_hot | -76.7 | -74.6 | -76.9 | -74.6 | +12.32 | +12.31 | +10.97 | +10.93 | 20.581 | 1.07 | 619 |
+| real_pulse_3e-06_ss_hot | -76.7 | -73.9 | -76.8 | -73.9 | +11.97 | +11.94 | +9.28 | +9.08 | 20.566 | 3.37 | 2473 |
+| real_smooth_250ps_1e-04_ss_hot | -70.4 | -67.9 | -70.2 | -68.1 | +8.97 | +9.06 | +6.07 | +6.08 | 20.743 | 0.40 | 247 |
+| real_smooth_33ps_1e-04_ss_hot | -74.2 | -72.3 | -74.3 | -72.3 | +11.15 | +11.13 | +8.32 | +8.26 | 20.579 | 3.00 | 1643 |
+| real_pulse_default_ff_cold | -71.9 | -72.2 | -72.2 | -72.2 | +10.96 | +11.08 | +4.41 | +4.41 | 21.835 | 1.08 | 612 |
+| real_pulse_3e-06_ff_cold | -75.0 | -73.5 | -75.0 | -73.5 | +11.75 | +11.76 | +10.52 | +10.56 | 21.844 | 3.99 | 3078 |
+| real_smooth_250ps_1e-04_ff_cold | -65.4 | -67.2 | -65.6 | -66.9 | +7.72 | +7.82 | +4.24 | +4.66 | 21.958 | 0.40 | 260 |
+| real_smooth_33ps_1e-04_ff_cold | -73.8 | -72.8 | -73.8 | -72.8 | +11.41 | +11.40 | +10.81 | +10.80 | 21.897 | 3.00 | 1446 |
+
+Neither outer corner has a setting shown converged. The 1/30 ns grid and
+the pulse case at 3e-6 differ by up to 2.5 dB in IM3 at `ss_hot` and 1.2 dB
+at `ff_cold`, and no finer case was run there. The bench runs both corners
+on the 0.25 ns grid, which costs 250 CPU s a run against 1450 to 1650 on
+1/30 ns. At both corners it reads each figure below every tighter case of
+the table. The lower path's `iip3_dbm` reads 6.07 dBm at `ss_hot` against
+8.26 and 9.08 dBm on 1/30 ns and with the pulse at 3e-6, and 4.24 dBm at
+`ff_cold` against 10.80 and 10.52 dBm. The specification's row is thus
+judged on a low figure at both corners.
+
+A level 3 dB lower shows whether a product is the circuit's. An IM3 product
+of the circuit falls 6 dB in dBc for 3 dB less input and an IM5 product 12
+dB. The table gives the stronger product over both paths at -25 and -28 dBm
+per tone, on each corner's bench grid, from the same study.
+
+| Corner | Grid | IM3 -25 dBm | IM3 -28 dBm | IM3 fall | IM5 -25 dBm | IM5 -28 dBm | IM5 fall |
+|---|---|---|---|---|---|---|---|
+| `tt` | 33ps | -75.7 | -81.4 | 5.6 | -93.2 | -92.7 | -0.5 |
+| `ss_hot` | 250ps | -67.9 | -69.6 | 1.6 | -82.2 | -89.8 | 7.6 |
+| `ff_cold` | 250ps | -65.4 | -77.6 | 12.2 | -77.6 | -86.4 | 8.8 |
+
+At `tt` the IM3 products fall 5.6 dB, close to a third-order product's 6 dB,
+while the IM5 products do not fall at all. At `ss_hot` and `ff_cold` on the
+0.25 ns grid neither kind falls as the circuit's would, IM3 by 1.6 and
+12.2 dB and IM5 by 7.6 and 8.8 dB. So the IM5 products at every corner are
+not the circuit's, and `iip3_dbm` bounds the simulator's products as well.
+At `ss_hot` and `ff_cold` the IM3 products are not the circuit's either, so
+both figures there read the 0.25 ns grid's floor, below the circuit's
+value. That stands in `signoff/pending` as `plan:mixer:bench:iip3_im5`.
+
+### 5.6 Cost levers
+
+A lever is adopted for a bench only where it reads within 0.05 dB of gain,
+0.3 dB of IIP3 and 1 % of bandwidth of the pulse LO at every corner (REDPAL
+Architecture, section 5.6). The table gives `conv` and `bw` at each corner
+without and with bypass=1, from `make -C blocks/mixer/study levers`, which
+runs each bench's own deck with one line changed. CPU times are those of one
+ngspice run with one thread, model loading included, beside other runs.
+
+| Bench | Corner | Without bypass | With bypass | Change | CPU s without, with |
+|---|---|---|---|---|---|
+| `conv` gain I, Q (dB) | `tt` | 21.4735, 21.5411 | 21.4744, 21.5414 | +0.0009 dB | 98, 74 |
+| `conv` gain I, Q (dB) | `ss_hot` | 20.8498, 20.9181 | 20.8450, 20.9128 | -0.0053 dB | 99, 81 |
+| `conv` gain I, Q (dB) | `ff_cold` | 22.1814, 22.2483 | 22.1947, 22.2605 | +0.0133 dB | 95, 89 |
+| `bw` I, Q (kHz) | `tt` | 408.106, 408.082 | 408.212, 408.057 | +0.03 % | 199, 153 |
+| `bw` I, Q (kHz) | `ss_hot` | 328.351, 328.300 | 328.288, 328.862 | +0.17 % | 175, 136 |
+| `bw` I, Q (kHz) | `ff_cold` | 517.489, 517.381 | 517.874, 517.340 | +0.07 % | 172, 142 |
+
+Bypass moves the gain by 0.013 dB and the bandwidth by 0.17 % at most and
+saves 6 to 25 % of the time, so `conv` and `bw` adopt it. The I/Q imbalance
+and the Q lead moved by 0.0011 dB and 0.010 deg at most. The `iip3` bench
+does not use bypass, which on a fixed grid was not run in this study.
+
+The `iip3` bench's logistic gates set no breakpoints. The table compares
+them on the 1/30 ns grid with the pulse gates at reltol 3e-6, the tightest
+pulse case, at each corner, from the cases of sections 5.4 and 5.5. The
+IIP3 columns give the lower path.
+
+| Corner | Gain I, smooth, pulse (dB) | Change | `iip3_im3_dbm`, smooth, pulse (dBm) | Change | `iip3_dbm`, smooth, pulse (dBm) | Change |
+|---|---|---|---|---|---|---|
+| `tt` | 21.207, 21.160 | +0.047 dB | 12.86, 12.65 | +0.21 dB | 10.68, 10.46 | +0.22 dB |
+| `ss_hot` | 20.579, 20.566 | +0.013 dB | 11.13, 11.94 | -0.81 dB | 8.26, 9.08 | -0.82 dB |
+| `ff_cold` | 21.897, 21.844 | +0.053 dB | 11.40, 11.75 | -0.35 dB | 10.80, 10.52 | +0.28 dB |
+
+The logistic gates meet the rule at `tt` only. At `ss_hot` they read IIP3
+0.8 dB lower, and at `ff_cold` the gain 0.053 dB higher and IIP3 from IM3
+alone 0.35 dB lower. Neither gate source is converged at either corner, so
+the comparison sets two floors against each other. The bench keeps the
+logistic gates because the pulse gates at a tolerance that the budget holds
+read much further off, 1.7 dB under their own 3e-6 case at `tt` at reltol
+1e-4, and because the outer corners run on the 0.25 ns grid, which reads
+below both. The miss stands in `signoff/pending` as
+`plan:mixer:bench:iip3_gates`.
+
+### 5.7 Half-width fault and cost
 
 The planted fault `aux_half_width` halves the width of every finger of Mn3-4
-and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt`. In a one-off run of
-the bench on a patched copy of the project it read +10.25 and +10.03 dBm at
--25 dBm, against +10.22 and +10.01 dBm without it, and +5.16 and +4.46 dBm at
--37 dBm. The printed +4.46 dBm meets the row's +3 dBm, so the fault is not
-caught. In the core the quads and TIAs set the IIP3 at `tt`, and the
-auxiliary devices move it by 0.03 dB, while the -37 dBm level reads the
-simulator's floor. The Gm stage's own study had already shown that half width
-raises its `tt` figure (section 3.5). The fault stays in `signoff/mixer.toml`
-and is listed in `signoff/pending` with this figure.
+and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt`, on the bench's
+1/30 ns grid. With the fault the core reads
+`iip3_im3_dbm` +12.45 dBm against +12.86 dBm intact (study case
+`real_smooth_33ps_1e-04_half` of section 5.4, which runs the bench's own
+`tt` setting), 9.45 dB above the row, so the fault is not caught. The auxiliary devices move the core's IIP3 by
+less than the floor's scatter because the quads and TIAs set it (DR-32), and
+a stage drawn at the null would still leave IM3 under the floor of this
+setting (DR-42). The fault stays in `signoff/mixer.toml` and is listed in
+`signoff/pending` with this figure.
 
-The iip3 bench cost 2620 CPU s for its three corners, of which 1453 s at `tt`
-for both levels, about 5.6 CPU s per simulated us at the default tolerance and
-8.3 with reltol of 1e-4. The bw bench cost 459 CPU s for its three corners,
-about 6.1 CPU s per us. `signoff/budget.md` counts both.
+`signoff/budget.md` counts every run of CI with its CPU time.
