@@ -287,6 +287,8 @@ GROUPS = {
     "half-width fault at tt": ["real_smooth_33ps_1e-04_half"],
 }
 
+GRID_NAMES = {"33ps": "1/30 ns", "250ps": "0.25 ns"}
+
 LEVELS = (("tt", "real_smooth_33ps_1e-04", "real_smooth_33ps_1e-04_tt_m28"),
           ("ss_hot", "real_smooth_250ps_1e-04_ss_hot", "real_smooth_250ps_1e-04_ss_hot_m28"),
           ("ff_cold", "real_smooth_250ps_1e-04_ff_cold", "real_smooth_250ps_1e-04_ff_cold_m28"))
@@ -303,7 +305,7 @@ def level_table():
             continue
         im3 = [max(reading.im3_dbc for reading in each[0]) for each in found]
         im5 = [max(reading.im5_dbc for reading in each[0]) for each in found]
-        grid = upper.split("_")[2]
+        grid = GRID_NAMES[upper.split("_")[2]]
         lines.append(f"| `{corner}` | {grid} | {im3[0]:.1f} | {im3[1]:.1f} | {im3[0] - im3[1]:.1f} "
                      f"| {im5[0]:.1f} | {im5[1]:.1f} | {im5[0] - im5[1]:.1f} |")
     return "\n".join(lines)

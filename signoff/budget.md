@@ -36,14 +36,22 @@ the figure of the commit that last changed it.
 The `startup` rows keep the figures of the commit that added that bench,
 since neither deck changed.
 
+The whole `.ci/run` of this change took 85.4 CPU minutes of user and system
+time on a fresh clone, with no other run on the machine (`time bash
+.ci/run`), and 49.8 minutes elapsed on eight cores. The mixer's `signoff
+run` took 83.3 of them (4978 s user and 22 s system). Its bench and fault
+stages took 1485 and 1435 s elapsed, each set by its one-thread `iip3` run
+at `tt`.
+
 ## 3. Over the aim
 
-The mixer's run is counted at 86.0 CPU minutes against the 60 it should
-take, and the whole of CI at 88.2 against 100. The two runs at `tt` on the
-1/30 ns grid take 51.9 of them, the guarantee row's and its fault's. Neither
-can move to a cheaper grid, since no grid coarser than 1/30 ns reads within
-0.5 dB of a finer one at `tt` (FM I/Q Passive Mixer Design Note, section
-5.4). What is left to cut is named in the pending row `plan:budget`.
+The mixer's run is counted at 86.0 CPU minutes and measured at 83.3 against
+the 60 it should take, and the whole of CI at 88.2 and 85.4 against 100. The
+two runs at `tt` on the 1/30 ns grid take 51.9 of them, the guarantee row's
+and its fault's. Neither can move to a cheaper grid, since no grid coarser
+than 1/30 ns reads within 0.5 dB of a finer one at `tt` (FM I/Q Passive
+Mixer Design Note, section 5.4). What is left to cut is named in the pending
+row `plan:budget`.
 
 ## 4. Not yet counted
 

@@ -500,15 +500,15 @@ envelope's smallest gap of 20 ps and longest edge. `bw_post.py` finds the
 
 ### 5.2 Bandwidth
 
-The table gives the bandwidth that `signoff sim signoff/mixer.toml bw
---schematic` read on the schematic of `mixer_core`, beside the pole
-1/(2 pi Rf Cf) of section 2.2 at each corner's Rf and Cf.
+The table gives the bandwidth that `signoff run signoff/mixer.toml` read on
+the schematic of `mixer_core` in `.ci/run` on a fresh clone of this change,
+beside the pole 1/(2 pi Rf Cf) of section 2.2 at each corner's Rf and Cf.
 
 | Corner | Hand pole (kHz) | I (kHz) | Q (kHz) | Read over hand |
 |---|---|---|---|---|
-| `tt` | 455 | 408.1 | 408.1 | 0.90 |
-| `ss_hot` | 347 | 328.3 | 328.4 | 0.95 |
-| `ff_cold` | 615 | 517.4 | 517.5 | 0.84 |
+| `tt` | 455 | 408.2 | 408.1 | 0.90 |
+| `ss_hot` | 347 | 328.3 | 328.9 | 0.95 |
+| `ff_cold` | 615 | 517.9 | 517.3 | 0.84 |
 
 The row asks for 300 kHz, so the margin is 28.3 kHz at `ss_hot`. The core
 reads 5 to 16 % below the Rf Cf pole. The input network of the TIA and the
@@ -519,8 +519,8 @@ a one-off run of the bench's own folder.
 ### 5.3 IIP3
 
 The table gives the figures of the `iip3` bench at each corner, from `signoff
-run signoff/mixer.toml` on the schematic of `mixer_core`, run under `time` on
-the working tree of this change. The IM3 and IM5 columns give the stronger
+run signoff/mixer.toml` on the schematic of `mixer_core`, in `.ci/run` on a
+fresh clone of this change. The IM3 and IM5 columns give the stronger
 product of each kind over both paths, in dBc of the input tone.
 
 | Corner | Grid | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
@@ -599,23 +599,25 @@ No setting tried is converged for the core as drawn. On the fixed grid,
 0.9 dB at 160 kHz, and 0.1 ns against 1/30 ns moved the 160 kHz product by
 1.0 dB. With the pulse gates, reltol 1e-5 against 3e-6 moved the 70 kHz
 products by 1.8 and 1.2 dB, and each threefold step from 1e-4 to 1e-5 moved
-them by about 3 dB. On the fixed grid reltol hardly matters, since 1e-4
-and 3e-5 at 0.1 ns read within 0.1 dB. Bypass moved the IM3 products of the pulse
-case at 1e-4 by up to 0.5 dB and its IIP3 from IM3 alone by 0.08 dB, and
-saved 18 % of its time. The IIP3 from IM3 alone
-of the four tightest cases (pulse at 1e-5 and 3e-6, grids of 1/30 and
-1/90 ns) lies between +12.42 and +13.06 dBm, and the gain within 0.06 dB.
+them by about 3 dB. For the real core on the fixed grid reltol matters
+little, since at 0.1 ns the cases at 1e-4 and 3e-5 read within 0.1 dB and
+the default within 0.4 dB. Bypass moved the IM3 products of the pulse case
+at 1e-4 by up to 0.5 dB and its IIP3 from IM3 alone by 0.08 dB, and saved
+18 % of its time. The IIP3 from IM3 alone of the four tightest cases (pulse
+at 1e-5 and 3e-6, grids of 1/30 and 1/90 ns) lies between +12.42 and
++13.06 dBm, and their gain within 0.06 dB.
 
 The bench runs `tt` on the 1/30 ns grid at reltol 1e-4, the tightest that
 the CI budget holds. Its IIP3 from IM3 alone reads 0.44 dB above the
 1/90 ns grid and 0.21 dB above the pulse case at 3e-6, and that miss stands
 in `signoff/pending` with these figures.
 
-The ideal-TIA core is further from convergence. Every tightening lowered its
-IM3, from -87.5 dBc at reltol 1e-4 to -103.8 dBc at 3e-6 with the pulse
-gates, and from -71.6 dBc on 1/30 ns to -95.8 dBc on 1/90 ns. No comparison
-of the real and the ideal-TIA core stands on these settings, so the study of
-the back end must first find a setting that converges for both (DR-39).
+The ideal-TIA core is further from convergence. With the pulse gates its
+IM3 fell from about -88 dBc at reltol 1e-4 to about -104 dBc at 3e-6, and
+the grids of 0.1, 1/30 and 1/90 ns read about -80, -72 and -96 dBc. No
+comparison of the real and the ideal-TIA core stands on these settings, so
+the study of the back end must first find a setting that converges for both
+(DR-39).
 
 ### 5.5 Corners and the fifth-order products
 
@@ -651,12 +653,12 @@ per tone, on each corner's bench grid, from the same study.
 
 | Corner | Grid | IM3 -25 dBm | IM3 -28 dBm | IM3 fall | IM5 -25 dBm | IM5 -28 dBm | IM5 fall |
 |---|---|---|---|---|---|---|---|
-| `tt` | 33ps | -75.7 | -81.4 | 5.6 | -93.2 | -92.7 | -0.5 |
-| `ss_hot` | 250ps | -67.9 | -69.6 | 1.6 | -82.2 | -89.8 | 7.6 |
-| `ff_cold` | 250ps | -65.4 | -77.6 | 12.2 | -77.6 | -86.4 | 8.8 |
+| `tt` | 1/30 ns | -75.7 | -81.4 | 5.6 | -93.2 | -92.7 | -0.5 |
+| `ss_hot` | 0.25 ns | -67.9 | -69.6 | 1.6 | -82.2 | -89.8 | 7.6 |
+| `ff_cold` | 0.25 ns | -65.4 | -77.6 | 12.2 | -77.6 | -86.4 | 8.8 |
 
 At `tt` the IM3 products fall 5.6 dB, close to a third-order product's 6 dB,
-while the IM5 products do not fall at all. At `ss_hot` and `ff_cold` on the
+while the IM5 products rise by 0.5 dB. At `ss_hot` and `ff_cold` on the
 0.25 ns grid neither kind falls as the circuit's would, IM3 by 1.6 and
 12.2 dB and IM5 by 7.6 and 8.8 dB. So the IM5 products at every corner are
 not the circuit's, and `iip3_dbm` bounds the simulator's products as well.
