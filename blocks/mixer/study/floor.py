@@ -86,11 +86,12 @@ def _cases():
     for tia in ("real", "ideal"):
         for reltol in (1e-4, 3e-5, 1e-5, 3e-6):
             found[f"{tia}_pulse_{reltol:.0e}"] = Case("pulse", 0.3e-9, reltol, tia=tia)
-        for reltol in (1e-4, 3e-5):
+        for reltol in (1e-4, 3e-5, 1e-5, 3e-6):
             found[f"{tia}_smooth_100ps_{reltol:.0e}"] = Case("smooth", 0.1e-9, reltol, tia=tia)
         found[f"{tia}_smooth_33ps_1e-04"] = Case("smooth", 1e-9 / 30, 1e-4, tia=tia)
         found[f"{tia}_smooth_11ps_1e-04"] = Case("smooth", 1e-9 / 90, 1e-4, tia=tia)
-    found["real_pulse_1e-04_bypass"] = Case("pulse", 0.3e-9, 1e-4, bypass=True)
+    for reltol in (1e-4, 3e-5, 1e-5, 3e-6):
+        found[f"real_pulse_{reltol:.0e}_bypass"] = Case("pulse", 0.3e-9, reltol, bypass=True)
     found["real_smooth_100ps_default"] = Case("smooth", 0.1e-9)
 
     for corner in ("ss_hot", "ff_cold"):
@@ -273,12 +274,14 @@ def table(names):
 GROUPS = {
     "real core at tt": [
         "real_pulse_default", "real_pulse_1e-04", "real_pulse_3e-05", "real_pulse_1e-05",
-        "real_pulse_3e-06", "real_pulse_1e-04_bypass", "real_smooth_100ps_default",
-        "real_smooth_100ps_1e-04", "real_smooth_100ps_3e-05", "real_smooth_33ps_1e-04",
-        "real_smooth_11ps_1e-04"],
+        "real_pulse_3e-06", "real_pulse_1e-04_bypass", "real_pulse_3e-05_bypass",
+        "real_pulse_1e-05_bypass", "real_pulse_3e-06_bypass", "real_smooth_100ps_default",
+        "real_smooth_100ps_1e-04", "real_smooth_100ps_3e-05", "real_smooth_100ps_1e-05",
+        "real_smooth_100ps_3e-06", "real_smooth_33ps_1e-04", "real_smooth_11ps_1e-04"],
     "ideal-TIA core at tt": [
         "ideal_pulse_1e-04", "ideal_pulse_3e-05", "ideal_pulse_1e-05", "ideal_pulse_3e-06",
-        "ideal_smooth_100ps_1e-04", "ideal_smooth_100ps_3e-05", "ideal_smooth_33ps_1e-04",
+        "ideal_smooth_100ps_1e-04", "ideal_smooth_100ps_3e-05", "ideal_smooth_100ps_1e-05",
+        "ideal_smooth_100ps_3e-06", "ideal_smooth_33ps_1e-04",
         "ideal_smooth_11ps_1e-04"],
     "real core at ss_hot and ff_cold": [
         f"real_{setting}_{corner}" for corner in ("ss_hot", "ff_cold")

@@ -562,7 +562,7 @@ ideal TIA is a VCVS of gain 1e5 with the same Rf, Cf and 10 pF, a study
 netlist and never a signed-off cell. The IM3 columns give each product in
 dBc of the input tone, the IIP3 columns `iip3_im3_dbm` and `iip3_dbm`, and
 the gain is the 100 kHz tone's on the I path. CPU s is the run's own user
-and system time with one thread, beside up to seven other runs on eight
+and system time with one thread, beside up to eleven other runs on eight
 cores.
 
 The first table gives the core as drawn.
@@ -575,9 +575,14 @@ The first table gives the core as drawn.
 | real_pulse_1e-05 | -80.3 | -75.7 | -79.4 | -76.1 | +12.84 | +13.06 | +10.56 | +10.13 | 21.155 | 2.62 | 2013 |
 | real_pulse_3e-06 | -78.5 | -75.3 | -78.2 | -75.5 | +12.65 | +12.73 | +10.46 | +10.50 | 21.160 | 3.67 | 2826 |
 | real_pulse_1e-04_bypass | -74.4 | -72.0 | -74.1 | -71.8 | +11.00 | +10.88 | +9.91 | +9.46 | 21.156 | 1.48 | 843 |
+| real_pulse_3e-05_bypass | -77.6 | -73.7 | -76.6 | -74.2 | +11.86 | +12.10 | +10.04 | +9.68 | 21.152 | 1.96 | 1162 |
+| real_pulse_1e-05_bypass | -80.3 | -75.6 | -79.4 | -76.1 | +12.80 | +13.03 | +10.53 | +10.03 | 21.156 | 2.62 | 1606 |
+| real_pulse_3e-06_bypass | -78.5 | -75.3 | -78.1 | -75.5 | +12.64 | +12.73 | +10.41 | +10.44 | 21.160 | 3.67 | 2231 |
 | real_smooth_100ps_default | -77.9 | -74.4 | -77.2 | -74.8 | +12.21 | +12.39 | +7.00 | +7.05 | 21.215 | 1.00 | 482 |
 | real_smooth_100ps_1e-04 | -77.5 | -74.7 | -77.5 | -74.7 | +12.34 | +12.33 | +8.86 | +8.86 | 21.214 | 1.00 | 585 |
 | real_smooth_100ps_3e-05 | -77.5 | -74.6 | -77.5 | -74.6 | +12.28 | +12.28 | +8.81 | +8.80 | 21.208 | 1.00 | 615 |
+| real_smooth_100ps_1e-05 | -76.2 | -74.1 | -75.6 | -74.1 | +12.03 | +12.06 | +9.16 | +9.28 | 21.263 | 1.00 | 595 |
+| real_smooth_100ps_3e-06 | -67.7 | -66.2 | -65.8 | -71.2 | +8.11 | +7.88 | +4.80 | +0.11 | 21.237 | 1.09 | 729 |
 | real_smooth_33ps_1e-04 | -77.4 | -75.7 | -77.4 | -75.7 | +12.86 | +12.86 | +10.70 | +10.68 | 21.207 | 3.00 | 1551 |
 | real_smooth_11ps_1e-04 | -76.7 | -74.8 | -76.7 | -74.8 | +12.42 | +12.42 | +10.59 | +10.58 | 21.204 | 9.00 | 4932 |
 
@@ -591,30 +596,35 @@ The second table gives the same core with ideal TIAs.
 | ideal_pulse_3e-06 | -103.8 | -104.3 | -104.8 | -102.9 | +26.88 | +26.44 | +13.50 | +13.19 | 21.526 | 3.54 | 2272 |
 | ideal_smooth_100ps_1e-04 | -80.2 | -80.3 | -80.2 | -80.3 | +15.09 | +15.10 | +12.02 | +12.00 | 21.639 | 1.00 | 323 |
 | ideal_smooth_100ps_3e-05 | -83.8 | -83.5 | -83.7 | -83.6 | +16.74 | +16.80 | +10.95 | +10.89 | 21.562 | 1.00 | 327 |
+| ideal_smooth_100ps_1e-05 | -82.3 | -82.3 | -82.3 | -82.4 | +16.14 | +16.14 | +12.79 | +12.79 | 21.657 | 1.00 | 332 |
+| ideal_smooth_100ps_3e-06 | -65.2 | -62.8 | -62.6 | -65.3 | +6.38 | +6.28 | +1.45 | +2.42 | 21.627 | 1.10 | 446 |
 | ideal_smooth_33ps_1e-04 | -71.6 | -73.1 | -70.8 | -71.7 | +10.82 | +10.38 | +6.20 | +6.40 | 21.596 | 3.00 | 809 |
 | ideal_smooth_11ps_1e-04 | -95.8 | -95.7 | -95.9 | -95.8 | +22.83 | +22.89 | +13.68 | +13.68 | 21.586 | 9.02 | 2891 |
 
-No setting tried is converged for the core as drawn. On the fixed grid,
-1/30 ns against 1/90 ns moved the IM3 products by 0.7 dB at 70 kHz and
-0.9 dB at 160 kHz, and 0.1 ns against 1/30 ns moved the 160 kHz product by
-1.0 dB. With the pulse gates, reltol 1e-5 against 3e-6 moved the 70 kHz
-products by 1.8 and 1.2 dB, and each threefold step from 1e-4 to 1e-5 moved
-them by about 3 dB. For the real core on the fixed grid reltol matters
-little, since at 0.1 ns the cases at 1e-4 and 3e-5 read within 0.1 dB and
-the default within 0.4 dB. Bypass moved the IM3 products of the pulse case
-at 1e-4 by up to 0.5 dB and its IIP3 from IM3 alone by 0.08 dB, and saved
-18 % of its time. The IIP3 from IM3 alone of the four tightest cases (pulse
-at 1e-5 and 3e-6, grids of 1/30 and 1/90 ns) lies between +12.42 and
-+13.06 dBm, and their gain within 0.06 dB.
+No setting tried is converged for the core as drawn. On the fixed grid, 1/30
+ns against 1/90 ns moved the IM3 products by 0.7 dB at 70 kHz and 0.9 dB at
+160 kHz, and 0.1 ns against 1/30 ns moved the 160 kHz product by 1.0 dB.
+With the pulse gates, reltol 1e-5 against 3e-6 moved the 70 kHz products by
+1.8 and 1.2 dB, and each threefold step from 1e-4 to 1e-5 moved them by
+about 3 dB. On the 0.1 ns grid the real core read within 0.1 dB at reltol
+1e-4 and 3e-5 and within 0.4 dB at the default, but 1e-5 moved its 70 kHz
+products by 1.3 and 1.9 dB. At 3e-6 the grid was no longer fixed, since
+ngspice cut steps below the cap (1.09 M points against 1.00 M), and the IM3
+products rose by 3 to 10 dB for the real core and 17 to 20 dB for the
+ideal-TIA core. Bypass read each pulse case within 0.1 dB in IM3 (0.5 dB on
+one product at 1e-4), 0.08 dB in IIP3 from IM3 alone and 0.002 dB in gain,
+and saved 18 to 24 % of its time. The IIP3 from IM3 alone of the four
+tightest cases (pulse at 1e-5 and 3e-6, grids of 1/30 and 1/90 ns) lies
+between +12.42 and +13.06 dBm, and their gain within 0.06 dB.
 
 The bench runs `tt` on the 1/30 ns grid at reltol 1e-4, the tightest that
 the CI budget holds. Its IIP3 from IM3 alone reads 0.44 dB above the
 1/90 ns grid and 0.21 dB above the pulse case at 3e-6, and that miss stands
 in `signoff/pending` with these figures.
 
-The ideal-TIA core is further from convergence. With the pulse gates its
-IM3 fell from about -88 dBc at reltol 1e-4 to about -104 dBc at 3e-6, and
-the grids of 0.1, 1/30 and 1/90 ns read about -80, -72 and -96 dBc. No
+The ideal-TIA core is further from convergence. With the pulse gates its IM3
+fell from about -88 dBc at reltol 1e-4 to about -104 dBc at 3e-6, and the
+grids of 0.1, 1/30 and 1/90 ns at 1e-4 read about -80, -72 and -96 dBc. No
 comparison of the real and the ideal-TIA core stands on these settings, so
 the study of the back end must first find a setting that converges for both
 (DR-39).
