@@ -7,7 +7,7 @@
 * The quad gates take the LO envelope's smallest gap (20 ps) and longest edge (160 ps, 10 to 90 %).
 * bw_post.py finds the -3 dB point against the largest tone gain, the lowest offset's (DR-6).
 * The step is capped at 0.3 ns, which read 328.23 kHz at ss_hot against 328.36 kHz at 0.1 ns.
-* bypass=1 moved the bandwidth by 0.15 % at most over the corners and saves a fifth of the time.
+* bypass=1 moved the bandwidth by 0.17 % at most over the corners and saved 17 to 23 % of the time.
 
 .param pin=-48
 .param a={sqrt(2*50*1e-3*10**(pin/10))}

@@ -6,7 +6,7 @@
 * The quad gates take the LO envelope at its smallest gap (20 ps) and its longest edge (160 ps from
 * 10 to 90 %), with the I phases 25 ps shorter than the Q phases, the envelope's largest difference.
 * The step is capped at 0.3 ns, which read 21.474 dB at tt on the I path against 21.49 dB at 0.1 ns.
-* bypass=1 moved the gain by 0.013 dB at most over the corners and saves a fifth of the time.
+* bypass=1 moved the gain by 0.013 dB at most over the corners and saved 6 to 25 % of the time.
 
 .param pin=-40
 .param a={sqrt(2*50*1e-3*10**(pin/10))}

@@ -18,12 +18,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from corners import CORNERS, SPECIFIED, header
-from floor import NGSPICE, SCHEMATIC, kit_behaviour
+from floor import CELLS, NGSPICE, SCHEMATIC, kit_behaviour
 from gm_fit import ROOT
 
 OUTPUT   = os.path.join(ROOT, "build", "study", "levers")
 BENCHES  = os.path.join(ROOT, "blocks", "mixer", "benches")
-CELLS    = ("bias", "gm_stage", "quad", "ota", "tia", "mixer_core")
 SETTINGS = {"no_bypass": "", "bypass": "option bypass=1\n"}
 POSTS    = {"bw": os.path.join(BENCHES, "bw_post.py")}
 
