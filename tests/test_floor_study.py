@@ -105,22 +105,33 @@ def cubic_trace(path, step):
                fmt="%.9e")
 
 
-def test_trace_read_against_hand(tmp_path):
+def finished_case(tmp_path, monkeypatch, step):
+    # a finished case folder of the study holding a cubic trace
+    name = "real_smooth_100ps_1e-04"
+    folder = tmp_path / name
+    folder.mkdir()
+    cubic_trace(str(folder / "iip3.dat"), step)
+    (folder / "cpu.txt").write_text("12.5\n")
+    (folder / "run.log").write_text("points = 1.000000e+06\n")
+    monkeypatch.setattr(floor, "OUTPUT", str(tmp_path))
+    return name
+
+
+def test_finished_case_against_hand(tmp_path, monkeypatch):
     # 10 x - 30 x^3 has its IIP3 at A^2 = 4/3 * 10/30 V^2 into 50 ohm
-    bench = floor.iip3_post.read_deck(BENCH)
-    plan = floor.iip3_post.plan(bench.lo, bench.tones)
-    path = str(tmp_path / "trace.dat")
-    cubic_trace(path, 0.25e-9)
+    name = finished_case(tmp_path, monkeypatch, 0.25e-9)
+    readings, cpu, points = floor.finished(name)
     hand = 10 * np.log10((4 / 3 * 10 / 30) / (2 * 50) / 1e-3)
-    for reading in floor.analyse(path, -25.0, plan, bench.window):
-        assert reading.iip3_im3 == pytest.approx(hand, abs=0.05)
+    assert [reading.iip3_im3 for reading in readings] == pytest.approx([hand, hand], abs=0.05)
+    assert (cpu, points) == (12.5, 1e6)
 
 
-def test_trace_off_the_window_fails(tmp_path):
-    bench = floor.iip3_post.read_deck(BENCH)
-    plan = floor.iip3_post.plan(bench.lo, bench.tones)
-    path = str(tmp_path / "trace.dat")
-    cubic_trace(path, 0.3e-9)
+def test_unfinished_case_is_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(floor, "OUTPUT", str(tmp_path))
+    assert floor.finished("real_smooth_100ps_1e-04") is None
+
+
+def test_trace_off_the_window_fails(tmp_path, monkeypatch):
+    name = finished_case(tmp_path, monkeypatch, 0.3e-9)
     with pytest.raises(floor.iip3_post.PostError, match="not a whole number"):
-        floor.analyse(path, -25.0, plan, bench.window)
-
+        floor.finished(name)

@@ -227,13 +227,6 @@ def run(name):
         stream.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     print(f"floor: {name} done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
 
-def analyse(path, power, frequency_plan, seconds):
-    """Readings per path of one trace, as iip3_post.py reads them."""
-    time, traces = iip3_post.read_trace(path, iip3_post.PATHS)
-    step, count = iip3_post.window(time, seconds)
-    return [iip3_post.reading(power, frequency_plan, traces[key][-count:], step, f"{path}: {key}")
-            for key in iip3_post.PATHS]
-
 def finished(name):
     """Readings of a finished case per path, its CPU s and points, or None."""
     folder = os.path.join(OUTPUT, name)
@@ -242,8 +235,8 @@ def finished(name):
     case = CASES[name]
     bench = iip3_post.read_deck(BENCH)
     frequency_plan = iip3_post.plan(bench.lo, bench.tones)
-    readings = analyse(os.path.join(folder, "iip3.dat"), case.pin, frequency_plan,
-                       bench.window)
+    readings = iip3_post.analyse(os.path.join(folder, "iip3.dat"), case.pin, frequency_plan,
+                                 bench.window, iip3_post.PATHS)
     with open(os.path.join(folder, "cpu.txt"), encoding="utf-8") as stream:
         cpu = float(stream.read())
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as stream:
