@@ -15,9 +15,10 @@ of the Architecture (sections 2 and 3) with its failing case, its severity,
 the fix in the plan and the test or run that covers it. Section 3 below adds
 the cases of a later review of the plan (section 4 of that document),
 section 4 the findings of the review of the study and library issues
-(section 5 of that document), and section 5 the findings about the ``iip3``
+(section 5 of that document), section 5 the findings about the ``iip3``
 bench among the probes of the first core and the review that followed them
-(sections 6 and 7 of that document).
+(sections 6 and 7 of that document), and section 6 the findings of the
+review after the IIP3 measurement (section 8 of that document).
 
 A part that is not built yet is named by its row in ``signoff/pending``, the
 list of open items that CI prints (REDPAL Architecture, section 9).
@@ -446,13 +447,12 @@ covers it.
        -25 dBm, reltol 1e-4 to 1e-5 moved IIP3 from +10.9 to +13.0 dBm,
        and the -37 dBm level read -85 dBc whatever the design.
      - breaks a row
-     - One level of -25 dBm on a setting shown converged for the core as
-       drawn, a run three times tighter reading each IM3 product within
-       0.5 dB.
-     - built on the schematic, not converged
-     - The floor table of FM I/Q Passive Mixer Design Note, section 5.4,
-       and the ``iip3`` bench on its grids. No setting is shown converged, pending row
-       ``plan:mixer:bench:iip3_convergence``.
+     - One level of -25 dBm on a setting judged by its band, each row held
+       at its limit plus the band (DR-45).
+     - built on the schematic
+     - The floor tables of FM I/Q Passive Mixer Design Note, sections 5.4
+       and 5.8, and the ``iip3`` bench on the settings that the band table
+       chooses. Pending row ``plan:mixer:bench:iip3_convergence``.
    * - DR-33
      - A second level cannot do its job. A +20 dBm design has IM3 near
        -114 dBc at -37 dBm, far under any affordable floor, so the lower
@@ -497,12 +497,12 @@ covers it.
        real core's IIP3 climbed about 1 dB for each threefold tightening
        of reltol, and one run at 1e-5 cost 2060 CPU s.
      - blocks release
-     - The typical corner runs at its converged setting, and the other
-       corners at a cheaper one shown outside CI to read below it.
-     - built on the schematic, not converged
-     - The floor tables of FM I/Q Passive Mixer Design Note, sections 5.4
-       and 5.5, and the grids of the ``iip3`` deck. The outer corners' 0.25 ns grid reads below every
-       tighter case there. Pending row
+     - Each corner runs the cheapest setting whose figures clear their rows
+       at the limit plus the setting's band (DR-44, DR-45).
+     - built on the schematic
+     - The band table of FM I/Q Passive Mixer Design Note, section 5.8, and
+       the settings of the ``iip3`` deck, which ``tests/test_bands.py``
+       compares with the table's choice. Pending row
        ``plan:mixer:bench:iip3_convergence``.
    * - DR-39
      - A tolerance shown on one core was used on others. Tightening reltol
@@ -528,3 +528,108 @@ covers it.
        ``tests/test_iip3_post.py`` checks, and FM I/Q Passive Mixer Design
        Note, sections 5.4 and 5.6. The gates miss the rule at ``ss_hot`` and
        ``ff_cold``, pending row ``plan:mixer:bench:iip3_gates``.
+
+6. Findings DR-44 to DR-49
+==========================
+
+These findings came from the review after the IIP3 measurement, Design
+Review of the Architecture, section 8. DR-44 rests on the floor study's
+figures at ``tt``, and DR-45 to DR-49 on the review of the rule, the budget
+and the repair that followed. The figures named below come from FM I/Q
+Passive Mixer Design Note, sections 5.4 and 5.8, and from
+``signoff/budget.md``.
+
+The table gives each finding with its severity, its fix, its status and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 10 16
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - DR-44
+     - The rule of one run three times tighter within 0.5 dB of IM3 cannot
+       be met at ``tt``. ``iip3_im3_dbm`` read +12.34, +12.86 and +12.42 dBm
+       on grids of 0.1, 1/30 and 1/90 ns, and what the rule kept, two runs
+       of 26 CPU minutes on 1/30 ns, took 51.9 of the 85.4 CPU minutes of
+       CI.
+     - blocks release
+     - A setting is judged by its band of five readings, and each row at
+       its limit plus the band (DR-45).
+     - built on the schematic
+     - The band table of FM I/Q Passive Mixer Design Note, section 5.8, and
+       the measured eight-core and two-core runs of ``signoff/budget.md``.
+   * - DR-45
+     - A bound judged on one axis flips on the other. 0.1 ns at reltol 1e-4
+       read under the tighter grids and over the tighter tolerances, and
+       the ideal-TIA core at that setting spreads 12.45 dB in step, so a
+       comparison of 2 dB passes on readings whose error is 12 dB.
+     - breaks a row
+     - Five readings per setting and corner, their spread the band. Rows
+       hold the reading at the limit plus the band, a comparison counts
+       only beyond twice the larger band, and one whose band exceeds its
+       tolerance is undecided, which fails.
+     - built on the schematic, the cascade of the back end not built
+     - ``blocks/mixer/benches/bands.py`` and ``tests/test_bands.py``, with
+       both five-reading sets in two orders, a difference just past and
+       just short of twice the band, an undecided comparison and a missing
+       or unparsed reading. The rows ``iip3_guarded`` and
+       ``iip3_guarantee_tt`` on the guarded figures of ``iip3_post.py``.
+       Pending row ``plan:mixer:study:back_end_cascade``.
+   * - DR-46
+     - The floor can catch the half-width fault. Half width read 0.41 dB
+       under the intact core on 1/30 ns while the Gm stage's own two-tone
+       rose by 4.0 dB, so a guarantee between the two would count the
+       floor's drop as a catch.
+     - blocks release
+     - The guarantee lies at least twice the larger band of the intact and
+       faulted cores below the intact reading, and a catch counts only
+       where the Gm stage's two-tone drops the same way.
+     - built on the schematic, no catch counts
+     - The fault table of FM I/Q Passive Mixer Design Note, section 5.8,
+       and the test of the guarantee against the band table in
+       ``tests/test_bands.py``. Pending row ``mixer:faults:aux_half_width``.
+   * - DR-47
+     - A verdict outlives its netlist. ``floor.py`` builds every case from
+       the schematic, so a redesign or an extracted ``mixer_core`` would
+       keep a band that was judged on another netlist.
+     - blocks release
+     - The band table names its netlist by digest, and a changed or
+       extracted netlist reopens the bench until the floor study has judged
+       it. The budget keeps the 1/30 ns cost at ``tt`` until the
+       second-round core has its own table.
+     - built on the schematic, no extracted core yet
+     - ``iip3_post.py`` fails a run whose netlist the table does not hold,
+       tested in ``tests/test_iip3_post.py``. ``tests/test_bands.py``
+       compares the table's digest with the netlist built now, and the floor
+       study runs again a case whose deck changed. Pending row
+       ``plan:mixer:bench:iip3_convergence`` for the extracted core.
+   * - DR-48
+     - The budget leaves no room for extraction or the noise bench. The
+       noise bench adds 22 to 29 CPU minutes, the DAC about 25 and
+       ``supply`` a few, which leaves an extraction factor of 1.2 to 1.3.
+     - blocks release
+     - ``signoff/budget.md`` counts each bench not yet written at its probe
+       rate and states the extraction factor that the remaining minutes
+       absorb. The noise row runs its shortest window in CI.
+     - counted, not built
+     - ``signoff/budget.md``, sections 4 and 5. Pending row
+       ``plan:budget``.
+   * - DR-49
+     - A grid that ngspice cuts reads low unseen. At reltol 3e-6 the
+       0.1 ns grid took 1.09 M points against 1.00 M and the core read
+       +7.88 against +12.28 dBm, and ``linearize`` hides the cut from the
+       post script.
+     - breaks a row
+     - The bench prints its accepted time points, and a row holds them to
+       the grid's count.
+     - built on the schematic
+     - The row ``iip3_grid`` on ``iip3.extra_points`` and
+       ``tests/test_iip3_grid.py``, whose short run at reltol 3e-6 on the
+       0.1 ns grid must fail it. The band table gives each reading's points
+       beyond the grid.

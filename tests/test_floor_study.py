@@ -113,6 +113,7 @@ def finished_case(tmp_path, monkeypatch, step):
     cubic_trace(str(folder / "iip3.dat"), step)
     (folder / "cpu.txt").write_text("12.5\n")
     (folder / "run.log").write_text("points = 1.000000e+06\n")
+    (folder / "iip3.sp").write_text(floor.deck(floor.CASES[name], str(folder)))
     monkeypatch.setattr(floor, "OUTPUT", str(tmp_path))
     return name
 
@@ -135,3 +136,120 @@ def test_trace_off_the_window_fails(tmp_path, monkeypatch):
     name = finished_case(tmp_path, monkeypatch, 0.3e-9)
     with pytest.raises(floor.iip3_post.PostError, match="not a whole number"):
         floor.finished(name)
+
+
+def test_changed_deck_is_not_finished(tmp_path, monkeypatch):
+    # a case run on another netlist or setting is run again, not reused (DR-47)
+    name = finished_case(tmp_path, monkeypatch, 0.25e-9)
+    deck = tmp_path / name / "iip3.sp"
+    deck.write_text(deck.read_text().replace("W=1 ", "W=1.5 ", 1))
+    assert floor.finished(name) is None
+
+
+@pytest.mark.parametrize("line", ["* an older header line\n", "\n", ".csparam supply = {vdd}\n"],
+                         ids=["comment", "blank", "csparam"])
+def test_deck_changed_in_a_line_that_runs_nothing_is_finished(tmp_path, monkeypatch, line):
+    name = finished_case(tmp_path, monkeypatch, 0.25e-9)
+    deck = tmp_path / name / "iip3.sp"
+    deck.write_text(line + deck.read_text())
+    assert floor.finished(name) is not None
+
+# ----------------------------------------------------------------------
+# Bands of the bench's settings
+# ----------------------------------------------------------------------
+
+
+def test_band_cases_tighten_step_and_reltol_threefold():
+    names = floor.band_cases(floor.Setting(0.25e-9, 1e-4), "ss_hot")
+    assert names == {"own": "real_smooth_250ps_1e-04_ss_hot",
+                     "step/3": "real_smooth_83ps_1e-04_ss_hot",
+                     "step/9": "real_smooth_28ps_1e-04_ss_hot",
+                     "reltol/3": "real_smooth_250ps_3.3e-05_ss_hot",
+                     "reltol/9": "real_smooth_250ps_1.1e-05_ss_hot"}
+    cases = {reading: floor.CASES[name] for reading, name in names.items()}
+    assert cases["step/9"].step == pytest.approx(0.25e-9 / 9, rel=1e-12)
+    assert cases["reltol/9"].reltol == pytest.approx(1e-4 / 9, rel=1e-12)
+    assert {case.corner for case in cases.values()} == {"ss_hot"}
+    assert floor.band_cases(floor.Setting(0.1e-9, 1e-4), "tt", "aux_half_width")["own"] \
+        == "real_smooth_100ps_1e-04_half"
+
+
+def test_grid_count_holds_both_ends():
+    assert floor.grid_count(0.1e-9) == 1000001
+    assert floor.grid_count(1e-9 / 30) == 3000001
+
+
+def entry(corner, step, im3_i, im3_q, bound=(20.0,) * 5, core="intact"):
+    """A band entry with given iip3_im3_dbm readings per path."""
+    def readings(values):
+        return dict(zip(floor.bands.READINGS, values))
+    return {"core": core, "corner": corner, "step": step, "reltol": 1e-4,
+            "iip3_im3_dbm": {"if_i": readings(im3_i), "if_q": readings(im3_q)},
+            "iip3_dbm": {"if_i": readings(bound), "if_q": readings(bound)}}
+
+
+ROWS = [("guarantee", "iip3_im3_dbm", 3.0, ["tt"]), ("spec", "iip3_dbm", 3.0, ["tt", "ss_hot"])]
+
+# own 5.0 and a band of 1.99 or 2.01 puts the reading less band just over or under 3 dBm
+INSIDE = (5.0, 5.5, 3.51, 5.0, 5.0)
+PAST   = (5.0, 5.5, 3.49, 5.0, 5.0)
+
+
+@pytest.mark.parametrize("im3_i, im3_q, missed", [
+    (INSIDE, INSIDE, []), (PAST, INSIDE, ["guarantee"]), (INSIDE, PAST, ["guarantee"])],
+    ids=["both_clear", "i_worse", "q_worse"])
+def test_worst_path_against_the_row(im3_i, im3_q, missed):
+    assert floor.clears(entry("tt", 0.1e-9, im3_i, im3_q), ROWS)[1] == missed
+
+
+def test_row_of_other_corners_is_not_applied():
+    assert floor.clears(entry("ff_cold", 0.1e-9, PAST, PAST, PAST), ROWS) == ([], [])
+
+
+@pytest.mark.parametrize("cheap, dear, chosen", [
+    (INSIDE, INSIDE, 0.25e-9), (PAST, INSIDE, 0.1e-9), (INSIDE, PAST, 0.25e-9),
+    (PAST, PAST, None)], ids=["both", "dear_only", "cheap_only", "neither"])
+def test_cheapest_setting_that_clears(monkeypatch, cheap, dear, chosen):
+    monkeypatch.setattr(floor, "BAND_PLAN", ((("tt", None), (floor.COARSE, floor.FINE)),))
+    entries = [entry("tt", 0.1e-9, dear, dear), entry("tt", 0.25e-9, cheap, cheap),
+               entry("tt", 0.25e-9, PAST, PAST, core="aux_half_width")]
+    found = floor.chosen(entries, ROWS, targets={})["tt"]
+    assert (found and found["step"]) == chosen
+
+
+# own 10.0 and a band of 3.49 or 3.51 puts the row just inside or past twice the band
+NARROW = (10.0, 10.5, 10.0, 10.0, 10.0)
+NEAR   = (10.0, 10.0, 6.51, 10.0, 10.0)
+FAR    = (10.0, 10.0, 6.49, 10.0, 10.0)
+TARGETS = {"aux_half_width": "guarantee"}
+
+
+def faulted_plan(monkeypatch):
+    settings = (floor.COARSE, floor.FINE)
+    monkeypatch.setattr(floor, "BAND_PLAN", ((("tt", None), settings),
+                                             (("tt", "aux_half_width"), settings)))
+
+
+@pytest.mark.parametrize("intact, half, chosen", [
+    (NARROW, NARROW, 0.25e-9), (NEAR, NARROW, 0.25e-9), (NARROW, NEAR, 0.25e-9),
+    (FAR, NARROW, 0.1e-9), (NARROW, FAR, 0.1e-9)],
+    ids=["narrow", "intact_near", "half_near", "intact_far", "half_far"])
+def test_fault_row_twice_the_larger_band_below(monkeypatch, intact, half, chosen):
+    # DR-46: the cheap setting is passed over where either core's band is too wide
+    faulted_plan(monkeypatch)
+    entries = [entry("tt", 0.25e-9, intact, intact), entry("tt", 0.1e-9, NARROW, NARROW),
+               entry("tt", 0.25e-9, half, half, core="aux_half_width"),
+               entry("tt", 0.1e-9, NARROW, NARROW, core="aux_half_width")]
+    assert floor.chosen(entries, ROWS, TARGETS)["tt"]["step"] == chosen
+
+
+def test_setting_without_the_faulted_readings_is_not_chosen(monkeypatch):
+    faulted_plan(monkeypatch)
+    entries = [entry("tt", 0.25e-9, NARROW, NARROW), entry("tt", 0.1e-9, NARROW, NARROW),
+               entry("tt", 0.1e-9, NARROW, NARROW, core="aux_half_width")]
+    assert floor.chosen(entries, ROWS, TARGETS)["tt"]["step"] == 0.1e-9
+    assert floor.chosen(entries[:2], ROWS, TARGETS)["tt"] is None
+
+
+def test_fault_targets_read_from_the_configuration():
+    assert floor.fault_targets()["aux_half_width"] == "iip3_guarantee_tt"

@@ -171,11 +171,58 @@ def write_paths(folder, power=LEVEL_DBM, **each):
 # ----------------------------------------------------------------------
 
 
-def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None):
-    environ = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+# A stand-in netlist, the setting its log prints and a band table of
+# equal readings, so that each figure's band is zero unless a test says
+STAND_IN    = ".subckt stand_in a b\nr1 a b 1k\n.ends stand_in\n"
+GRID_STEP   = 1e-10
+TOLERANCE   = 1e-4
+READINGS    = ("own", "step/3", "step/9", "reltol/3", "reltol/9")
+
+
+def band_inputs(folder, log=None, netlist=STAND_IN):
+    """The netlist and log that signoff leaves in a run folder."""
+    log = log if log is not None else (f"grid_step = {GRID_STEP:e}\n"
+                                       f"tolerance = {TOLERANCE:e}\n")
+    for name, text in (("cells.spice", netlist), ("run.log", log)):
+        path = os.path.join(str(folder), name)
+        if not os.path.exists(path):
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(text)
+
+
+def band_table(folder, readings=None, corner="tt", netlist=STAND_IN, step=GRID_STEP,
+               reltol=TOLERANCE, name="bands.toml"):
+    """A band table of one entry. readings maps (figure, path) to five values."""
+    readings = readings or {}
+    lines = ["[[band]]", f'netlist = "{iip3_post.bands.netlist_digest(netlist)}"',
+             f'corner = "{corner}"', f"step = {step!r}", f"reltol = {reltol!r}"]
+    for figure in ("iip3_dbm", "iip3_im3_dbm"):
+        for path in PATHS:
+            values = readings.get((figure, path), (0.0,) * 5)
+            pairs = ", ".join(f'"{reading}" = {value!r}' for reading, value in
+                              zip(READINGS, values))
+            lines.append(f"{figure}.{path} = {{ {pairs} }}")
+    path = os.path.join(str(folder), name)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def run(*arguments, folder=None, cwd=ROOT, signoff_dir=None, bands=None, corner="tt",
+        inputs=True):
+    environ = {key: value for key, value in os.environ.items()
+               if key not in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
     if signoff_dir is not None:
         environ["SIGNOFF_DIR"] = str(signoff_dir)
+    if corner is not None:
+        environ["SIGNOFF_CORNER"] = corner
+    place = folder if folder is not None else signoff_dir if signoff_dir is not None else cwd
+    if inputs and os.path.isdir(str(place)) and str(place) != ROOT:
+        band_inputs(place)
+        bands = bands or band_table(place, name="stand_in_bands.toml")
     command = [PYTHON, SCRIPT, *arguments]
+    if bands is not None:
+        command += ["--bands", str(bands)]
     if folder is not None:
         command += ["--folder", str(folder)]
     return subprocess.run(command, capture_output=True, text=True, cwd=str(cwd),
@@ -397,8 +444,14 @@ def test_tone_just_inside_the_spread_reads(tmp_path, tone_db):
 # ----------------------------------------------------------------------
 
 
-def test_defaults_are_the_bench_deck():
+def test_defaults_are_the_bench_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     arguments = iip3_post.arguments_of([])
+    assert arguments.corner == "ss_hot"
+    assert (arguments.netlist, arguments.log) == ("/run/cells.spice", "/run/run.log")
+    assert arguments.bands == os.path.join(ROOT, "blocks", "mixer", "benches", "iip3_bands.toml")
     assert arguments.level == LEVEL_DBM
     assert arguments.lo == pytest.approx(LO_HZ, rel=1e-12)
     assert arguments.tones == pytest.approx(TONES_HZ, rel=1e-12)
@@ -446,7 +499,8 @@ def test_moved_tone_against_the_plan_fails(tmp_path):
     ("v2n   t_n   v_cm  sin(0 {-a/2} 100.13e6)",
      "v2n   t_n   v_cm  sin(0 {-a/2} 100.13e6)\nv3n   t_n   v_cm  sin(0 {-a/2} 100.2e6)",
      "hold 3 tone frequencies"),
-    ("105u 5u", "105u 6u", "give 2 windows"),
+    ("tran 0.2n 105u 5u 0.1n", "tran 0.2n 105u 5u 0.1n\ntran 0.2n 105u 6u 0.1n",
+     "give 2 windows"),
 ], ids=["no_level", "two_levels", "garbled_period", "third_tone", "two_windows"])
 def test_garbled_deck_fails(tmp_path, old, new, reason):
     write_paths(tmp_path)
@@ -506,7 +560,9 @@ def test_output_lines(tmp_path):
     write_polynomial(tmp_path, 10.0, -30.0)
     result = run(folder=tmp_path)
     names = [name for name, _ in figures(result)]
-    assert names == ["iip3_dbm", "iip3_im3_dbm", "im3_dbc", "im5_dbc", "swing_v"] * 2
+    assert names == ["iip3_dbm", "iip3_im3_dbm", "iip3_band_db", "iip3_im3_band_db",
+                     "iip3_guarded_dbm", "iip3_im3_guarded_dbm", "im3_dbc", "im5_dbc",
+                     "swing_v"] * 2
     assert all(re.fullmatch(r"\w+ = -?\d+\.\d+", line) for line in result.stdout.splitlines())
 
 
@@ -535,6 +591,143 @@ def test_folder_from_current_folder(tmp_path):
 def test_folder_argument_over_signoff_dir(tmp_path):
     write_polynomial(tmp_path, 10.0, -30.0)
     assert len(printed(run(folder=tmp_path, signoff_dir=tmp_path / "absent"))) == 2
+
+
+# ----------------------------------------------------------------------
+# Bands of the run's setting
+# ----------------------------------------------------------------------
+
+# Unequal bands on the two paths and figures, larger on I for IM3 and on
+# Q for the bound, so that a path reading the other's band is seen
+BANDED = {("iip3_im3_dbm", "if_i"): (10.0, 10.5, 9.7, 10.2, 10.1),     # 0.8 dB
+          ("iip3_im3_dbm", "if_q"): (10.0, 10.1, 9.9, 10.0, 10.0),     # 0.2 dB
+          ("iip3_dbm", "if_i"):     (8.0, 8.3, 8.0, 8.0, 8.0),         # 0.3 dB
+          ("iip3_dbm", "if_q"):     (8.0, 7.0, 8.5, 8.0, 8.0)}         # 1.5 dB
+
+
+def test_guarded_figures_against_hand(tmp_path):
+    write_paths(tmp_path, im3=(-54.0, -58.0))
+    result = run(folder=tmp_path, bands=band_table(tmp_path, BANDED))
+    reading = iip3_of(LEVEL_DBM, -54.0)
+    assert printed(result, "iip3_im3_band_db") == pytest.approx([0.8, 0.2], abs=1e-9)
+    assert printed(result, "iip3_band_db") == pytest.approx([0.3, 1.5], abs=1e-9)
+    assert printed(result, "iip3_im3_guarded_dbm") == pytest.approx(
+        [reading - 0.8, reading - 0.2], abs=0.01)
+    guarded = [value - band for value, band in
+               zip(printed(result, "iip3_dbm"), (0.3, 1.5))]
+    assert printed(result, "iip3_guarded_dbm") == pytest.approx(guarded, abs=0.002)
+
+
+def test_band_from_signoff_environment(tmp_path):
+    # signoff names the netlist and the corner, and the log lies in the folder
+    write_polynomial(tmp_path, 10.0, -30.0)
+    (tmp_path / "other").mkdir()
+    netlist = tmp_path / "other" / "netlist.spice"
+    netlist.write_text(".SUBCKT Stand_In a b\n* comment\nR1 a   b 1k\n.ENDS Stand_In\n")
+    bands = band_table(tmp_path, BANDED, corner="ff_cold")
+    environ = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environ |= {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_CORNER": "ff_cold"}
+    band_inputs(tmp_path)
+    result = subprocess.run([PYTHON, SCRIPT, "--bands", bands], capture_output=True,
+                            text=True, cwd=ROOT, env=environ, timeout=120)
+    assert printed(result, "iip3_im3_band_db") == pytest.approx([0.8, 0.2], abs=1e-9)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 + 0.5e-6, True), (1 + 2e-6, False)],
+                         ids=["inside", "past"])
+def test_setting_just_past_the_entry(tmp_path, factor, passes):
+    write_polynomial(tmp_path, 10.0, -30.0)
+    result = run(folder=tmp_path, bands=band_table(tmp_path, step=GRID_STEP * factor))
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "no band is known for netlist" in result.stderr and result.stdout == ""
+
+
+def other_entry(folder, change):
+    table = band_table(folder)
+    with open(table, encoding="utf-8") as handle:
+        text = handle.read()
+    with open(table, "w", encoding="utf-8") as handle:
+        handle.write(change(text))
+    return table
+
+
+BAND_FAILING = [
+    ("netlist_missing", "cannot read the netlist",
+     lambda folder: (folder / "cells.spice").unlink()),
+    ("netlist_without_subcircuit", "holds no subcircuit",
+     lambda folder: (folder / "cells.spice").write_text("r1 a b 1k\n")),
+    ("netlist_changed", "no band is known for netlist",
+     lambda folder: (folder / "cells.spice").write_text(STAND_IN.replace("1k", "2k"))),
+    ("log_missing", "cannot read the log", lambda folder: (folder / "run.log").unlink()),
+    ("log_without_tolerance", "tolerance is printed 0 times",
+     lambda folder: (folder / "run.log").write_text(f"grid_step = {GRID_STEP:e}\n")),
+    ("log_step_twice", "grid_step is printed 2 times",
+     lambda folder: (folder / "run.log").write_text(
+         f"grid_step = {GRID_STEP:e}\ngrid_step = {GRID_STEP:e}\ntolerance = 1e-4\n")),
+    ("log_step_garbled", "grid_step = 1e-10x is not a number",
+     lambda folder: (folder / "run.log").write_text("grid_step = 1e-10x\ntolerance = 1e-4\n")),
+    ("log_step_nan", "grid_step = nan is not a positive number",
+     lambda folder: (folder / "run.log").write_text("grid_step = nan\ntolerance = 1e-4\n")),
+]
+
+
+@pytest.mark.parametrize("name, reason, change", BAND_FAILING,
+                         ids=[each[0] for each in BAND_FAILING])
+def test_run_inputs_of_the_band_that_fail(tmp_path, name, reason, change):
+    good(tmp_path)
+    band_inputs(tmp_path)
+    change(tmp_path)
+    result = run(folder=tmp_path, bands=band_table(tmp_path), inputs=False)
+    assert result.returncode == 1
+    assert reason in result.stderr
+    assert result.stdout == ""
+
+
+TABLE_FAILING = [
+    ("table_missing", "cannot read the band table",
+     lambda folder: str(folder / "absent.toml")),
+    ("table_garbled", "cannot read the band table",
+     lambda folder: other_entry(folder, lambda text: text.replace("[[band]]", "[[band"))),
+    ("table_empty", "holds no [[band]] entry",
+     lambda folder: other_entry(folder, lambda text: "")),
+    ("other_corner", "no band is known for netlist",
+     lambda folder: band_table(folder, corner="ss_hot")),
+    ("other_reltol", "no band is known for netlist",
+     lambda folder: band_table(folder, reltol=TOLERANCE / 3)),
+    ("entry_twice", "2 bands are given",
+     lambda folder: other_entry(folder, lambda text: text + text)),
+    ("entry_without_corner", "band entry 1 is garbled",
+     lambda folder: other_entry(folder, lambda text: text.replace('corner = "tt"\n', ""))),
+    ("path_without_readings", "has no readings of iip3_im3_dbm on if_q",
+     lambda folder: other_entry(folder, lambda text: "\n".join(
+         line for line in text.splitlines() if not line.startswith("iip3_im3_dbm.if_q")))),
+    ("reading_missing", "the reading step/9 is missing",
+     lambda folder: other_entry(folder, lambda text: text.replace('"step/9" = 0.0, ', "", 1))),
+    ("reading_unparsed", "the reading own is not a number: '+8.1x'",
+     lambda folder: other_entry(folder, lambda text: text.replace(
+         '"own" = 0.0', '"own" = "+8.1x"', 1))),
+]
+
+
+@pytest.mark.parametrize("name, reason, table", TABLE_FAILING,
+                         ids=[each[0] for each in TABLE_FAILING])
+def test_band_tables_that_fail(tmp_path, name, reason, table):
+    good(tmp_path)
+    band_inputs(tmp_path)
+    result = run(folder=tmp_path, bands=table(tmp_path))
+    assert result.returncode == 1
+    assert reason in result.stderr
+    assert result.stdout == ""
+
+
+def test_no_corner_fails(tmp_path):
+    good(tmp_path)
+    result = run(folder=tmp_path, corner=None)
+    assert result.returncode == 2
+    assert "no corner is given" in result.stderr
+    assert result.stdout == ""
 
 
 # ----------------------------------------------------------------------

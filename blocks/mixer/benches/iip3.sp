@@ -7,9 +7,12 @@
 * The quad gates take the LO envelope's largest gap (160 ps between 50 % crossings) and longest edge
 * (160 ps, 10 to 90 %) as logistic edges of B sources, which set no breakpoints. With trtol 1000
 * every step is then the step cap, a fixed grid that divides the 2.5 ns between gates (DR-43).
-* tt, told apart by its 1.8 V supply, runs on a 1/30 ns grid, the tightest that the CI budget holds.
-* ss_hot and ff_cold run on a 0.25 ns grid, whose figures read below every tighter setting tried there.
-* Both settings and their runs are in FM I/Q Passive Mixer Design Note, sections 5.4 and 5.5.
+* Every corner runs a 0.1 ns grid at reltol 1e-4. It is the cheapest setting whose figures clear
+* their rows' limits plus its band at tt and ff_cold, and at ss_hot, where no setting read clears,
+* the one of smaller band (REDPAL Architecture, section 5.5). The settings and their bands are in
+* FM I/Q Passive Mixer Design Note, section 5.8.
+* The deck prints its grid step, its reltol and its accepted time points against the grid's count,
+* since a grid that ngspice cuts reads low unseen (DR-49).
 
 .param pin=-25
 .param a={sqrt(2*50*1e-3*10**(pin/10))}
@@ -39,22 +42,27 @@ xcore rf_p rf_n lo_ip lo_in lo_qp lo_qn dcoc_i_p dcoc_i_n dcoc_q_p dcoc_q_n
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 
-.csparam supply = {vdd}
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The tran line gives the grid itself, since ngspice cuts a substituted
+* number to six digits and the grid would then slip against the LO.
+let grid_step = 0.1e-9
+let tolerance = 1e-4
 option trtol=1000 reltol=1e-4
-if supply > 1.799 & supply < 1.801
-  tran 0.2n 105u 5u 33.3333333p
-else
-  tran 0.25n 105u 5u 0.25n
-end
+tran 0.2n 105u 5u 0.1n
 if time[length(time) - 1] < 104.99e-6
   echo iip3: the transient stopped before 105 us
   quit 1
 end
+let points = length(time)
+let grid_points = floor((time[length(time) - 1] - time[0]) / grid_step + 1.5)
+let extra_points = points - grid_points
+print grid_step
+print tolerance
+print points
+print extra_points
 let if_i = v(if_i_p) - v(if_i_n)
 let if_q = v(if_q_p) - v(if_q_n)
 linearize if_i if_q

@@ -6,7 +6,9 @@
 Each product is referred to the input through the IF gain at its own
 frequency (DR-5). A path prints its stronger side twice: iip3_dbm bounds
 the fifth-order part of each IM3 product by five times its IM5 neighbour
-(DR-33, DR-37), and iip3_im3_dbm reads IM3 alone. The tone level, LO,
+(DR-33, DR-37), and iip3_im3_dbm reads IM3 alone. Each figure is printed
+again less the band of the run's setting on the run's netlist and corner,
+from the floor study's band table (DR-45, DR-47). The tone level, LO,
 tones and window are read from the bench deck unless given.
 """
 
@@ -15,15 +17,23 @@ import math
 import os
 import re
 import sys
+import tomllib
 import warnings
 from dataclasses import dataclass
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bands  # noqa: E402
+
 ROOT          = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(
                     os.path.abspath(__file__)))))
 DECK          = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3.sp")
+BANDS         = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3_bands.toml")
 TRACE         = "iip3.dat"
+NETLIST       = "cells.spice"
+LOG           = "run.log"
+FIGURES       = ("iip3_dbm", "iip3_im3_dbm")
 PATHS         = ("if_i", "if_q")
 LOAD_OHM      = 50.0
 MILLIWATT     = 1e-3
@@ -43,6 +53,9 @@ STEP_TOLERANCE    = 1e-3
 PRINTED_PRECISION = 1e-8
 WHOLE_SAMPLES     = 1e-3
 WHOLE_CYCLES      = 1e-6
+
+# The deck prints its step and reltol to seven digits
+SETTING_TOLERANCE = 1e-6
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -406,6 +419,105 @@ def analyse(path, power, frequency_plan, seconds, paths):
 
 
 # ----------------------------------------------------------------------
+# Band of the run's setting
+# ----------------------------------------------------------------------
+
+
+def read_setting(path):
+    """Grid step (s) and reltol that the bench deck printed in its log.
+
+    Refuses a log that cannot be read or that prints grid_step or
+    tolerance other than once as a positive number.
+    """
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PostError(f"cannot read the log {path}: {error}") from error
+    found = []
+    for name in ("grid_step", "tolerance"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise PostError(f"{path}: {name} is printed {len(values)} times, not once")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise PostError(f"{path}: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise PostError(f"{path}: {name} = {values[0]} is not a positive number")
+        found.append(value)
+    return tuple(found)
+
+
+def read_netlist(path):
+    """Digest of the subcircuits of the netlist that the run simulated."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"cannot read the netlist {path}: {error}") from error
+    try:
+        return bands.netlist_digest(text)
+    except bands.BandError as error:
+        raise PostError(f"{path}: {error}") from None
+
+
+def read_bands(path):
+    """The entries of a band table, each a dict as written by the floor study."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PostError(f"cannot read the band table {path}: {error}") from error
+    entries = table.get("band")
+    if not isinstance(entries, list) or not entries:
+        raise PostError(f"{path} holds no [[band]] entry")
+    return entries
+
+
+def _same(first, second):
+    return abs(first - second) <= SETTING_TOLERANCE * max(abs(first), abs(second))
+
+
+def band_of(entries, digest, corner, setting, paths, where):
+    """Band (dB) of each figure of FIGURES on each path, from the one entry
+    of the table that holds the netlist, corner and setting of the run.
+
+    Refuses a table with no such entry or more than one, or an entry whose
+    readings the band rule refuses.
+    """
+    step, reltol = setting
+    found = []
+    for index, entry in enumerate(entries):
+        try:
+            matches = (entry["netlist"] == digest and entry["corner"] == corner
+                       and _same(float(entry["step"]), step)
+                       and _same(float(entry["reltol"]), reltol))
+        except (KeyError, TypeError, ValueError) as error:
+            raise PostError(f"{where}: band entry {index + 1} is garbled: {error!r}") from None
+        if matches:
+            found.append(entry)
+    named = f"netlist {digest} at {corner} on a {step:.6g} s grid at reltol {reltol:.6g}"
+    if not found:
+        raise PostError(f"{where}: no band is known for {named}, so the floor study must "
+                        f"read that netlist first (DR-47)")
+    if len(found) > 1:
+        raise PostError(f"{where}: {len(found)} bands are given for {named}")
+
+    result = {}
+    for figure in FIGURES:
+        for path in paths:
+            try:
+                result[figure, path] = bands.band(found[0][figure][path])
+            except (KeyError, TypeError) as error:
+                raise PostError(f"{where}: the band of {named} has no readings of "
+                                f"{figure} on {path}: {error!r}") from None
+            except bands.BandError as error:
+                raise PostError(f"{where}: {figure} on {path} of {named}: {error}") from None
+    return result
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -428,7 +540,8 @@ def positive(text):
 
 
 def arguments_of(argv):
-    parser = argparse.ArgumentParser(description="two-tone IIP3 from a coherent FFT window")
+    parser = argparse.ArgumentParser(description="two-tone IIP3 from a coherent FFT window",
+                                     allow_abbrev=False)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     parser.add_argument("--trace", default=TRACE, metavar="FILE")
     parser.add_argument("--deck", default=DECK, metavar="FILE")
@@ -437,7 +550,16 @@ def arguments_of(argv):
     parser.add_argument("--tones", type=positive, nargs=2, metavar="HZ")
     parser.add_argument("--window", type=positive, metavar="SECONDS")
     parser.add_argument("--paths", nargs="+", default=list(PATHS), metavar="NAME")
+    parser.add_argument("--bands", default=BANDS, metavar="FILE")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), metavar="FILE")
+    parser.add_argument("--log", metavar="FILE")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
+
+    if not arguments.corner:
+        parser.error("no corner is given and SIGNOFF_CORNER is not set")
+    arguments.netlist = arguments.netlist or os.path.join(arguments.folder, NETLIST)
+    arguments.log = arguments.log or os.path.join(arguments.folder, LOG)
 
     if len(set(arguments.paths)) < len(arguments.paths):
         parser.error(f"a path is given twice: {' '.join(arguments.paths)}")
@@ -466,6 +588,10 @@ def main(argv=None):
     try:
         readings = analyse(path, arguments.level, arguments.plan, arguments.window,
                            arguments.paths)
+        setting = read_setting(arguments.log)
+        digest = read_netlist(arguments.netlist)
+        band = band_of(read_bands(arguments.bands), digest, arguments.corner, setting,
+                       arguments.paths, arguments.bands)
     except PostError as error:
         print(f"iip3_post: {error}", file=sys.stderr)
         return 1
@@ -479,8 +605,16 @@ def main(argv=None):
         bound = ", ".join(f"{value:.3f}" for value in each.iip3_bound_sides())
         print(f"iip3_post: {name} at {each.power:g} dBm per tone: IIP3 from IM3 {im3} dBm "
               f"and with the IM5 bound {bound} dBm at {sides}", file=sys.stderr)
+        print(f"iip3_post: {name} on netlist {digest} at {arguments.corner}, grid "
+              f"{setting[0]:.6g} s, reltol {setting[1]:.6g}: band "
+              f"{band['iip3_dbm', name]:.3f} dB with the bound and "
+              f"{band['iip3_im3_dbm', name]:.3f} dB from IM3", file=sys.stderr)
         print(f"iip3_dbm = {each.iip3_bound:.3f}")
         print(f"iip3_im3_dbm = {each.iip3_im3:.3f}")
+        print(f"iip3_band_db = {band['iip3_dbm', name]:.3f}")
+        print(f"iip3_im3_band_db = {band['iip3_im3_dbm', name]:.3f}")
+        print(f"iip3_guarded_dbm = {each.iip3_bound - band['iip3_dbm', name]:.3f}")
+        print(f"iip3_im3_guarded_dbm = {each.iip3_im3 - band['iip3_im3_dbm', name]:.3f}")
         print(f"im3_dbc = {each.im3_dbc:.3f}")
         print(f"im5_dbc = {each.im5_dbc:.3f}")
         print(f"swing_v = {each.swing:.4f}")

@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 WORKERS ?= 6
 
-.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor levers
+.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor bands levers
 
 # Tables land in build/study/ at the repository root
 gm: gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
@@ -36,6 +36,11 @@ ron:
 floor:
 	$(PYTHON) floor.py run --workers $(WORKERS)
 	$(PYTHON) floor.py table
+
+# The five readings of each setting of the iip3 bench, and the band table
+bands:
+	$(PYTHON) floor.py run --bands --workers $(WORKERS)
+	$(PYTHON) floor.py table --bands
 
 levers:
 	$(PYTHON) levers.py --workers $(WORKERS)

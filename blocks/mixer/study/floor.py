@@ -4,7 +4,9 @@
 """Runs the iip3 bench of mixer_core with one setting changed at a time.
 
     python3 floor.py run [CASE ...]     simulate the named cases, or all
+    python3 floor.py run --bands        simulate the cases of the band table
     python3 floor.py table              read every finished case
+    python3 floor.py table --bands      write the band table alone
 
 Each case runs the bench deck's stimulus and core with its own quad-gate
 sources, tolerance, step and TIA. The ideal TIA is a study netlist and
@@ -18,6 +20,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -25,10 +28,14 @@ from corners import CORNERS, header
 from gm_fit import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "benches"))
+import bands  # noqa: E402
 import iip3_post  # noqa: E402
 
 OUTPUT    = os.path.join(ROOT, "build", "study", "floor")
 BENCH     = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3.sp")
+BANDS     = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3_bands.toml")
+NOTE      = os.path.join(ROOT, "blocks", "mixer", "design.md")
+CONFIG    = os.path.join(ROOT, "signoff", "mixer.toml")
 SCHEMATIC = os.path.join(ROOT, "blocks", "mixer", "schematic")
 CELLS     = ("bias", "gm_stage", "quad", "ota", "tia", "mixer_core")
 NGSPICE   = os.environ.get("NGSPICE", "ngspice")
@@ -81,6 +88,65 @@ class Case:
     pin:     float = -25.0   # dBm per tone
     fault:   str = None      # a patch of tests/faults applied to the schematic
 
+def step_name(step):
+    """A grid step (s) as its case name, 100ps for 0.1 ns, 33ps for 1/30 ns."""
+    return f"{round(step * 1e12)}ps"
+
+def tolerance_name(reltol):
+    """A reltol as its case name, 1e-04 for 1e-4, 3.3e-05 for a third of it."""
+    return f"{reltol:.1e}".replace(".0e", "e")
+
+FAULT_NAMES = {"aux_half_width": "half"}
+
+def case_name(step, reltol, corner="tt", fault=None):
+    name = f"real_smooth_{step_name(step)}_{tolerance_name(reltol)}"
+    if corner != "tt":
+        name += f"_{corner}"
+    if fault:
+        name += f"_{FAULT_NAMES[fault]}"
+    return name
+
+
+@dataclass(frozen=True)
+class Setting:
+    """A setting of the bench's smooth gates, a fixed grid step and a reltol."""
+
+    step:    float    # s
+    reltol:  float
+
+    @property
+    def name(self):
+        return f"{step_name(self.step)}_{tolerance_name(self.reltol)}"
+
+    def members(self):
+        """The step and reltol of each of the five readings of bands.READINGS."""
+        step, reltol = self.step, self.reltol
+        return {"own": (step, reltol), "step/3": (step / 3, reltol),
+                "step/9": (step / 9, reltol), "reltol/3": (step, reltol / 3),
+                "reltol/9": (step, reltol / 9)}
+
+
+# Settings whose bands the study reads per core and corner, cheapest
+# first. The half-width fault runs at tt only, since it reruns the
+# guarantee row there.
+COARSE        = Setting(0.25e-9, 1e-4)
+FINE          = Setting(0.1e-9, 1e-4)
+BAND_SETTINGS = (COARSE, FINE)
+BAND_PLAN     = ((("tt",      None),             BAND_SETTINGS),
+                 (("ss_hot",  None),             BAND_SETTINGS),
+                 (("ff_cold", None),             BAND_SETTINGS),
+                 (("tt",      "aux_half_width"), BAND_SETTINGS))
+
+def band_plan():
+    """Each (corner, fault, setting) of the band table, in table order."""
+    return [(corner, fault, setting) for (corner, fault), settings in BAND_PLAN
+            for setting in settings]
+
+def band_cases(setting, corner, fault=None):
+    """Case name of each reading of a setting's band."""
+    return {reading: case_name(step, reltol, corner, fault)
+            for reading, (step, reltol) in setting.members().items()}
+
 def _cases():
     found = {"real_pulse_default": Case("pulse", 0.3e-9)}
     for tia in ("real", "ideal"):
@@ -101,6 +167,11 @@ def _cases():
             found[f"real_smooth_{name}_1e-04_{corner}"] = Case("smooth", step, 1e-4, corner=corner)
 
     found["real_smooth_33ps_1e-04_half"] = Case("smooth", 1e-9 / 30, 1e-4, fault="aux_half_width")
+
+    for corner, fault, setting in band_plan():
+        for reading, (step, reltol) in setting.members().items():
+            found[case_name(step, reltol, corner, fault)] = Case(
+                "smooth", step, reltol, corner=corner, fault=fault)
 
     # one level 3 dB lower on each corner's bench grid
     found["real_smooth_33ps_1e-04_tt_m28"] = Case("smooth", 1e-9 / 30, 1e-4, pin=-28.0)
@@ -159,7 +230,7 @@ def control(case):
         options.append("option trtol=1000")
     sample = output_step(case.step, case.lo)
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *options,
-             f"tran {sample:.6g} {STOP_S:g} {SETTLE_S:g} {case.step:.9g}",
+             f"tran {sample:.9g} {STOP_S:g} {SETTLE_S:g} {case.step:.9g}",
              f"if time[length(time) - 1] < {STOP_S * (1 - 1e-4):g}",
              "  echo floor: the transient stopped early", "  quit 1", "end",
              "let points = length(time)", "print points",
@@ -227,12 +298,26 @@ def run(name):
         stream.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     print(f"floor: {name} done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
 
+def _statements(text):
+    """A deck without its blank, comment and .csparam lines, which change no
+    run, since the study's own control block reads no parameter."""
+    return [line for line in text.splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", ".csparam"))]
+
 def finished(name):
-    """Readings of a finished case per path, its CPU s and points, or None."""
+    """Readings of a finished case per path, its CPU s and points, or None.
+
+    A case whose deck differs from the one that its settings and the
+    schematic give now, comments aside, is not finished, so a changed
+    netlist is run again.
+    """
     folder = os.path.join(OUTPUT, name)
     if not os.path.exists(os.path.join(folder, "cpu.txt")):
         return None
     case = CASES[name]
+    with open(os.path.join(folder, "iip3.sp"), encoding="utf-8") as stream:
+        if _statements(stream.read()) != _statements(deck(case, folder)):
+            return None
     bench = iip3_post.read_deck(BENCH)
     frequency_plan = iip3_post.plan(bench.lo, bench.tones)
     readings = iip3_post.analyse(os.path.join(folder, "iip3.dat"), case.pin, frequency_plan,
@@ -306,15 +391,251 @@ def level_table():
                      f"| {im5[0]:.1f} | {im5[1]:.1f} | {im5[0] - im5[1]:.1f} |")
     return "\n".join(lines)
 
+# ----------------------------------------------------------------------
+# Bands of the bench's settings
+# ----------------------------------------------------------------------
+
+CORE_NAMES = {None: "intact", "aux_half_width": "aux_half_width"}
+
+def grid_count(step):
+    """Time points of a fixed grid of step (s) over the window, both ends in."""
+    return round((STOP_S - SETTLE_S) / step) + 1
+
+def band_entry(setting, corner, fault):
+    """The five readings of a setting on one core and corner, or the names
+    of the cases not yet finished."""
+    names = band_cases(setting, corner, fault)
+    found = {reading: finished(name) for reading, name in names.items()}
+    missing = [names[reading] for reading, each in found.items() if each is None]
+    if missing:
+        return None, missing
+    folder = os.path.join(OUTPUT, names["own"])
+    entry = {"core": CORE_NAMES[fault], "corner": corner, "step": setting.step,
+             "reltol": setting.reltol,
+             "netlist": bands.netlist_digest(cells(CASES[names["own"]], folder)),
+             "runs": names,
+             "cpu": {reading: found[reading][1] for reading in names},
+             "extra_points": {reading: found[reading][2] - grid_count(CASES[name].step)
+                              for reading, name in names.items()}}
+    for figure, attribute in (("iip3_dbm", "iip3_bound"), ("iip3_im3_dbm", "iip3_im3")):
+        entry[figure] = {path: {reading: round(getattr(found[reading][0][index], attribute), 3)
+                                for reading in names}
+                         for index, path in enumerate(iip3_post.PATHS)}
+    return entry, []
+
+def band_entries():
+    entries, missing = [], []
+    for corner, fault, setting in band_plan():
+        entry, absent = band_entry(setting, corner, fault)
+        missing += absent
+        if entry:
+            entries.append(entry)
+    return entries, missing
+
+def guarded_rows(config=CONFIG):
+    """The rows that judge a guarded IIP3 figure, as (name, figure, min, corners),
+    read from the configuration and the limits file it includes."""
+    with open(config, "rb") as stream:
+        settings = tomllib.load(stream)
+    with open(os.path.join(ROOT, settings["include"]), "rb") as stream:
+        limits = tomllib.load(stream)
+    every = [corner["name"] for corner in limits["corner"]]
+    rows = []
+    for row in limits.get("spec", []) + settings.get("spec", []):
+        figure = row["figure"].split(".", 1)
+        if figure[0] == "iip3" and figure[1].endswith("_guarded_dbm"):
+            rows.append((row["name"], figure[1].replace("_guarded", ""), row["min"],
+                         row.get("corners", every)))
+    return rows
+
+def clears(entry, rows):
+    """The rows whose limits each path's reading less its band clears, and those it misses."""
+    met, missed = [], []
+    for name, figure, minimum, corners in rows:
+        if entry["corner"] not in corners:
+            continue
+        worst = min(entry[figure][path]["own"] - bands.band(entry[figure][path])
+                    for path in iip3_post.PATHS)
+        (met if worst >= minimum else missed).append(name)
+    return met, missed
+
+def fault_targets(config=CONFIG):
+    """The row each planted fault reruns, as {fault: row name}."""
+    with open(config, "rb") as stream:
+        settings = tomllib.load(stream)
+    return {fault["name"]: fault["fails"].split(":", 1)[1] for fault in settings.get("fault", [])
+            if fault["fails"].startswith("spec:")}
+
+def _entry(entries, corner, core, setting):
+    return next((each for each in entries if each["corner"] == corner and each["core"] == core
+                 and each["step"] == setting.step and each["reltol"] == setting.reltol), None)
+
+def placed(intact, faulted, row):
+    """Whether a fault's row lies at least twice the larger band of the intact
+    and faulted cores below the intact reading on every path (DR-46)."""
+    name, figure, minimum, corners = row
+    for path in iip3_post.PATHS:
+        margin = 2 * max(bands.band(intact[figure][path]), bands.band(faulted[figure][path]))
+        if intact[figure][path]["own"] - margin < minimum:
+            return False
+    return True
+
+def chosen(entries, rows, targets=None):
+    """The cheapest setting of the intact core at each corner whose guarded
+    figures clear every row there, or None where none does.
+
+    Where a planted fault reruns a row at that corner, the setting must also
+    leave that row twice the larger band of both cores below the intact
+    reading, and a setting without the faulted core's readings is not chosen.
+    """
+    targets = fault_targets() if targets is None else targets
+    choice = {}
+    for (corner, fault), settings in BAND_PLAN:
+        if fault:
+            continue
+        faults = [(each, row) for (each_corner, each), _ in BAND_PLAN
+                  if each and each_corner == corner
+                  for row in rows if row[0] == targets.get(each) and corner in row[3]]
+        choice[corner] = None
+        for setting in settings:
+            entry = _entry(entries, corner, "intact", setting)
+            if entry is None or clears(entry, rows)[1]:
+                continue
+            faulted = [(_entry(entries, corner, CORE_NAMES[each], setting), row)
+                       for each, row in faults]
+            if all(other is not None and placed(entry, other, row) for other, row in faulted):
+                choice[corner] = entry
+                break
+    return choice
+
+def _toml_table(values):
+    return "{ " + ", ".join(f'"{key}" = {value!r}' if not isinstance(value, str)
+                            else f'"{key}" = "{value}"' for key, value in values.items()) + " }"
+
+def band_toml(entries):
+    lines = ["# ----------------------------------------------------------------------",
+             "# iip3_bands.toml   bands of the iip3 bench's settings per corner",
+             "# ----------------------------------------------------------------------",
+             "# Written by blocks/mixer/study/floor.py table from the floor study's",
+             "# run folders, and read by iip3_post.py. Not edited by hand.", ""]
+    for entry in entries:
+        lines += ["[[band]]",
+                  f'core         = "{entry["core"]}"',
+                  f'netlist      = "{entry["netlist"]}"',
+                  f'corner       = "{entry["corner"]}"',
+                  f'step         = {entry["step"]!r}',
+                  f'reltol       = {entry["reltol"]!r}',
+                  f'runs         = {_toml_table(entry["runs"])}',
+                  f'cpu          = {_toml_table(entry["cpu"])}',
+                  f'extra_points = {_toml_table(entry["extra_points"])}']
+        for figure in ("iip3_dbm", "iip3_im3_dbm"):
+            for path in iip3_post.PATHS:
+                lines.append(f'{figure}.{path:<13} = {_toml_table(entry[figure][path])}')
+        lines.append("")
+    return "\n".join(lines)
+
+GRID_TEXT = {0.25e-9: "0.25 ns", 0.1e-9: "0.1 ns"}
+
+def _setting_text(entry):
+    grid = GRID_TEXT.get(entry["step"]) or f"{entry['step']:.3g} s"
+    reltol = f"{entry['reltol']:.0e}".replace("e-0", "e-")
+    return f"{grid} at reltol {reltol}"
+
+def band_markdown(entries, rows):
+    choice = chosen(entries, rows)
+    digests = sorted({(entry["core"], entry["netlist"]) for entry in entries})
+    lines = ["<!-- Written by blocks/mixer/study/floor.py table from iip3_bands.toml. -->", "",
+             "The readings ran on these netlists of `mixer_core`, named by the digest that "
+             "`bands.netlist_digest` takes of their subcircuits.", "",
+             "| Core | Netlist digest |", "|---|---|"]
+    lines += [f"| {core} | `{digest}` |" for core, digest in digests]
+    for figure, title in (("iip3_im3_dbm", "`iip3_im3_dbm`, from IM3 alone"),
+                          ("iip3_dbm", "`iip3_dbm`, with the fifth-order bound")):
+        lines += ["", f"The table gives {title}, in dBm, per corner, core, setting and path.",
+                  "", "| Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 "
+                  "| reltol/9 | Band | Reading less band |", "|" + "---|" * 11]
+        for entry in entries:
+            for path in iip3_post.PATHS:
+                readings = entry[figure][path]
+                band = bands.band(readings)
+                mark = " (bench)" if choice.get(entry["corner"]) is entry else ""
+                lines.append(f"| `{entry['corner']}` | {entry['core']} | "
+                             f"{_setting_text(entry)}{mark} | {path} | "
+                             + " | ".join(f"{readings[reading]:+.2f}" for reading in bands.READINGS)
+                             + f" | {band:.2f} | {readings['own'] - band:+.2f} |")
+    lines += ["", "The table gives the run of each reading, the floor study case of that name, "
+              "with its CPU seconds and its time points beyond the grid's count.", "",
+              "| Corner | Core | Setting | " + " | ".join(bands.READINGS) + " |",
+              "|" + "---|" * 8]
+    for entry in entries:
+        cells_text = [f"`{entry['runs'][reading]}`, {entry['cpu'][reading]:.0f} s, "
+                      f"{entry['extra_points'][reading]:+.0f}" for reading in bands.READINGS]
+        lines.append(f"| `{entry['corner']}` | {entry['core']} | {_setting_text(entry)} | "
+                     + " | ".join(cells_text) + " |")
+    return "\n".join(lines)
+
+def fault_markdown(entries):
+    """The half-width fault's drop at each setting read on both cores at tt."""
+    lines = ["The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each "
+             "setting against twice the larger band of the two cores (DR-46).", "",
+             "| Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band "
+             "| Counts |", "|" + "---|" * 9]
+    for setting in BAND_SETTINGS:
+        pair = [next((each for each in entries if each["corner"] == "tt"
+                      and each["core"] == core and each["step"] == setting.step
+                      and each["reltol"] == setting.reltol), None)
+                for core in ("intact", "aux_half_width")]
+        if None in pair:
+            continue
+        for path in iip3_post.PATHS:
+            intact, half = (bands.Banded(each["iip3_im3_dbm"][path]["own"],
+                                         bands.band(each["iip3_im3_dbm"][path])) for each in pair)
+            lines.append(f"| {_setting_text(pair[0])} | {path} | {intact.value:+.2f} | "
+                         f"{intact.band:.2f} | {half.value:+.2f} | {half.band:.2f} | "
+                         f"{intact.value - half.value:+.2f} | "
+                         f"{2 * max(intact.band, half.band):.2f} | "
+                         f"{'yes' if bands.exceeds(intact, half) else 'no'} |")
+    return "\n".join(lines)
+
+BEGIN = "<!-- band table begins -->"
+END   = "<!-- band table ends -->"
+
+def write_bands():
+    """Writes iip3_bands.toml and the band table of the design note, and
+    returns the cases not yet finished."""
+    entries, missing = band_entries()
+    if not entries:
+        return missing
+    with open(BANDS, "w", encoding="utf-8") as stream:
+        stream.write(band_toml(entries))
+    with open(NOTE, encoding="utf-8") as stream:
+        note = stream.read()
+    if note.count(BEGIN) != 1 or note.count(END) != 1:
+        raise RuntimeError(f"{NOTE} does not hold one band table between {BEGIN} and {END}")
+    head, rest = note.split(BEGIN)
+    tail = rest.split(END)[1]
+    text = band_markdown(entries, guarded_rows()) + "\n\n" + fault_markdown(entries)
+    with open(NOTE, "w", encoding="utf-8") as stream:
+        stream.write(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    return missing
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="IIP3 bench floor against its cost")
     parser.add_argument("command", choices=("run", "table", "deck"))
     parser.add_argument("cases", nargs="*")
     parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--bands", action="store_true",
+                        help="the cases of the band table alone, finest grid first")
     arguments = parser.parse_intermixed_args(argv)
     unknown = [name for name in arguments.cases if name not in CASES]
     if unknown:
         parser.error(f"unknown cases: {' '.join(unknown)}")
+    if arguments.bands and arguments.cases:
+        parser.error("give cases or --bands, not both")
+    if arguments.bands:
+        arguments.cases = sorted({name for corner, fault, setting in band_plan()
+                                  for name in band_cases(setting, corner, fault).values()},
+                                 key=lambda name: (CASES[name].step, name))
     names = arguments.cases or list(CASES)
 
     if arguments.command == "deck":
@@ -323,11 +644,18 @@ def main(argv=None):
     elif arguments.command == "run":
         with ThreadPoolExecutor(arguments.workers) as pool:
             list(pool.map(run, names))
+    elif arguments.bands:
+        text = "band table written"
     elif arguments.cases:
         text = table(names)
     else:
         parts = [f"{title}\n\n{table(cases)}" for title, cases in GROUPS.items()]
         text = "\n\n".join(parts + [f"level\n\n{level_table()}"])
+    if arguments.command == "table" and (arguments.bands or not arguments.cases):
+        missing = write_bands()
+        if missing:
+            print(f"floor: the band table lacks the unfinished cases {' '.join(missing)}",
+                  file=sys.stderr)
     if arguments.command == "table":
         os.makedirs(OUTPUT, exist_ok=True)
         with open(os.path.join(OUTPUT, "floor.md"), "w", encoding="utf-8") as stream:

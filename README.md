@@ -10,7 +10,9 @@ primitive gallery, the schematic-level study of the mixer's Gm stage and the
 mixer core's schematic. The core is judged at every corner for gain, I/Q
 order, start-up, IF bandwidth and IIP3, the specification's IIP3 row on the
 figure that bounds the fifth-order part, and the guaranteed IIP3 at tt on the
-third-order products alone. The two blocks are configured for sign-off but
+third-order products alone. Each IIP3 figure is also held at its row's limit
+plus the band of the bench's simulator setting, and the bench's time points
+are held to its fixed grid. The two blocks are configured for sign-off but
 not drawn yet, and every part still missing stands in `signoff/pending`.
 
 ## 1. Commands
@@ -35,7 +37,7 @@ the table below.
 | `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
 | `make unit` | pytest alone |
 | `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
-| `make floor` | the `iip3` bench's floor against its cost and the bypass lever on `conv` and `bw`, outside CI, about 14 CPU hours, tables in `build/study/` |
+| `make floor` | the `iip3` bench's floor against its cost, the bands of its settings and the bypass lever on `conv` and `bw`, outside CI, about 28 CPU hours, tables in `build/study/`, the band table in `blocks/mixer/benches/iip3_bands.toml` and the design note |
 | `make bench-library` | times `redpal` against the kit's Magic nfet generator on one unit, a 64 x 64 unit array and a 16-finger pair, outside CI, about 9 CPU seconds |
 
 ## 2. Tools the project needs
@@ -211,8 +213,13 @@ li1. `gallery/benches/matched_caps.py` reads the extracted netlist for the
 gallery's capacitance rows. `blocks/mixer/benches/iip3_post.py` reads the
 IIP3 of each mixer path from a coherent FFT of a two-tone run, once from the
 IM3 products alone and once with each bounded by five times its IM5
-neighbour, and refuses a trace whose tones are not where the bench deck puts
-them,
+neighbour, refuses a trace whose tones are not where the bench deck puts
+them, and prints each figure again less the band of the run's setting, which
+it finds in `blocks/mixer/benches/iip3_bands.toml` by the digest of the
+netlist that the run simulated, its corner and its setting. A netlist that
+the band table does not hold fails the run. `blocks/mixer/benches/bands.py`
+holds the band rule of five readings, the comparison of two banded readings
+as met, missed or undecided, and the netlist digest.
 `blocks/mixer/benches/bw_post.py` interpolates the -3 dB point of each path
 from a multitone run, and `blocks/mixer/study/gm_fit.py` fits the Gm stage's
 third-order term. The tests in `tests/` cover these, the rule
@@ -223,7 +230,9 @@ placement record, the unit array's record against its drawn instances and
 the trace of each unit to its net by KLayout's connectivity extraction, the
 library benchmark's shape counts and failed Magic runs, the IIP3 post
 script against polynomials of known a1, a3 and a5 and against ngspice, the
-`iip3` bench's quad-gate timing, the
+band rule against the recorded five-reading sets and its refusals, the band
+table's digest against the netlist built now, the `iip3` bench's quad-gate
+timing and its time points against the grid at reltol 3e-6, the
 bandwidth post script against RC poles of known frequency, the Gm
 stage fit, and the `conv` bench's measurement on a stand-in core of known
 gain and phase. `signoff/budget.md` counts the CPU minutes of every CI run.

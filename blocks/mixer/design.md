@@ -540,14 +540,17 @@ section 5.3).
 ### 5.4 The floor against the cost at `tt`
 
 A figure of a switched core depends on the simulator's setting (DR-31,
-DR-38). A setting counts as converged for a core when a run three times
-tighter reads each IM3 product of each path within 0.5 dB. On a fixed grid
-three times tighter means a third of the step, and with the pulse gates a
-third of reltol. Every core that a later comparison or sizing uses (real or
-ideal TIAs, a redesign, a point near the null) is shown converged for itself
-at each corner that it uses. One core's setting says nothing of another's,
-since going from 1/30 to 1/90 ns moved the real core's IM3 by 0.9 dB and the
-ideal-TIA core's by 24 dB (DR-39).
+DR-38). This study first counted a setting as converged for a core when a
+run three times tighter read each IM3 product of each path within 0.5 dB.
+On a fixed grid three times tighter means a third of the step, and with the
+pulse gates a third of reltol. The tables below show that the rule cannot
+be met at `tt`, because the fixed grid's readings scatter rather than settle
+(DR-44). Section 5.8 judges each setting by its band instead. Every core
+that a later comparison or sizing uses (real or ideal TIAs, a redesign, a
+point near the null) is judged for itself at each corner that it uses. One
+core's setting says nothing of another's, since going from 1/30 to 1/90 ns
+moved the real core's IM3 by 0.9 dB and the ideal-TIA core's by 24 dB
+(DR-39).
 
 The tables give the cases of `make -C blocks/mixer/study floor` at `tt` and
 -25 dBm per tone, as `python3 floor.py table` wrote them from the run
@@ -617,10 +620,9 @@ and saved 18 to 24 % of its time. The IIP3 from IM3 alone of the four
 tightest cases (pulse at 1e-5 and 3e-6, grids of 1/30 and 1/90 ns) lies
 between +12.42 and +13.06 dBm, and their gain within 0.06 dB.
 
-The bench runs `tt` on the 1/30 ns grid at reltol 1e-4, the tightest that
-the CI budget holds. Its IIP3 from IM3 alone reads 0.44 dB above the
-1/90 ns grid and 0.21 dB above the pulse case at 3e-6, and that miss stands
-in `signoff/pending` with these figures.
+The bench ran `tt` on the 1/30 ns grid at reltol 1e-4 until section 5.8
+chose its setting by the band. Its IIP3 from IM3 alone read 0.44 dB above
+the 1/90 ns grid and 0.21 dB above the pulse case at 3e-6.
 
 The ideal-TIA core is further from convergence. With the pulse gates its IM3
 fell from about -88 dBc at reltol 1e-4 to about -104 dBc at 3e-6, and the
@@ -734,3 +736,117 @@ setting (DR-42). The fault stays in `signoff/mixer.toml` and is listed in
 `signoff/pending` with this figure.
 
 `signoff/budget.md` counts every run of CI with its CPU time.
+
+### 5.8 Bands of the bench's settings
+
+A setting of the `iip3` bench is judged by five readings of the same
+netlist at each corner. They are its own, runs three and nine times tighter
+in step, and runs three and nine times tighter in reltol at its own step.
+Their spread, the greatest less the least, is the setting's band at that
+corner (REDPAL Architecture, section 5.5). No reading is taken as the truth,
+because the fixed grid's readings scatter rather than settle (DR-44).
+
+A row holds a reading at its limit plus the band. `iip3_post.py` prints each
+figure less the band as `iip3_guarded_dbm` and `iip3_im3_guarded_dbm`, and
+the rows `iip3_guarded` at every corner and `iip3_guarantee_tt` at `tt`
+judge them against +3 dBm (DR-45). The `iip3` row stays on `iip3_dbm` as the
+specification writes it. A comparison or a fault counts only where its
+difference exceeds twice the larger band of its two readings, and a
+comparison whose band exceeds its tolerance is undecided, which fails.
+`blocks/mixer/benches/bands.py` holds both rules.
+
+The post script finds the band in `blocks/mixer/benches/iip3_bands.toml` by
+the digest of the netlist that the run simulated, the corner, and the grid
+step and reltol that the run prints. The digest is the first 16 hex digits
+of a SHA-256 of the netlist's subcircuits, sorted by name, with comments,
+case and spacing normalized. A netlist that the table does not hold fails
+the run, so a changed schematic or an extracted core reopens the bench
+until the floor study has read it (DR-47).
+
+The bench prints its accepted time points less the count of its grid as
+`extra_points`, and the row `iip3_grid` holds them to zero (DR-49). A short
+run of the bench deck at `tt` on the 0.1 ns grid, 1 us after 0.5 us of
+settling, took 950 extra points at reltol 3e-6 and none at 1e-4
+(`tests/test_iip3_grid.py`, which requires the first to fail the row and the
+second to pass it).
+
+The floor study's table command, `python3 floor.py table --bands`, writes
+the band table below from the study's run folders. Each run is a floor study
+case of section 5.4 with its own step and reltol, and a case whose deck
+differs from the one that the schematic and its setting give now, comments
+aside, is run again. The same command writes `iip3_bands.toml`.
+
+<!-- band table begins -->
+<!-- Written by blocks/mixer/study/floor.py table from iip3_bands.toml. -->
+
+The readings ran on these netlists of `mixer_core`, named by the digest that `bands.netlist_digest` takes of their subcircuits.
+
+| Core | Netlist digest |
+|---|---|
+| aux_half_width | `89051714d82c92d2` |
+| intact | `54a215e82b70c2ec` |
+
+The table gives `iip3_im3_dbm`, from IM3 alone, in dBm, per corner, core, setting and path.
+
+| Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | intact | 0.25 ns at reltol 1e-4 | if_i | +11.22 | +11.83 | +12.68 | +11.21 | +13.99 | 2.78 | +8.44 |
+| `tt` | intact | 0.25 ns at reltol 1e-4 | if_q | +11.31 | +11.88 | +12.68 | +11.27 | +16.09 | 4.81 | +6.50 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +12.34 | +12.86 | +12.42 | +12.28 | +12.43 | 0.59 | +11.75 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +12.33 | +12.86 | +12.42 | +12.27 | +12.43 | 0.59 | +11.74 |
+| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_i | +8.97 | +10.97 | +11.34 | +9.29 | +7.10 | 4.24 | +4.73 |
+| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_q | +9.05 | +10.97 | +11.33 | +9.37 | +7.08 | 4.25 | +4.81 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_i | +8.26 | +11.15 | +11.34 | +8.22 | +10.18 | 3.12 | +5.14 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_q | +8.27 | +11.13 | +11.32 | +8.23 | +10.17 | 3.09 | +5.18 |
+| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_i | +7.72 | +9.77 | +11.05 | +10.90 | +11.39 | 3.67 | +4.05 |
+| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_q | +7.83 | +9.71 | +11.05 | +10.94 | +11.43 | 3.60 | +4.22 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +11.70 | +11.41 | +11.50 | +11.61 | +11.37 | 0.34 | +11.37 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +11.69 | +11.40 | +11.49 | +11.60 | +11.36 | 0.33 | +11.36 |
+| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_i | +10.97 | +11.52 | +12.45 | +10.90 | +10.89 | 1.56 | +9.41 |
+| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_q | +11.04 | +11.56 | +12.45 | +10.96 | +10.35 | 2.10 | +8.93 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +12.04 | +12.46 | +12.18 | +11.98 | +12.05 | 0.48 | +11.56 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +12.03 | +12.45 | +12.18 | +11.97 | +12.05 | 0.48 | +11.55 |
+
+The table gives `iip3_dbm`, with the fifth-order bound, in dBm, per corner, core, setting and path.
+
+| Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | intact | 0.25 ns at reltol 1e-4 | if_i | +9.57 | +9.31 | +10.66 | +10.35 | +8.88 | 1.79 | +7.79 |
+| `tt` | intact | 0.25 ns at reltol 1e-4 | if_q | +9.69 | +9.12 | +10.66 | +10.38 | +9.91 | 1.53 | +8.16 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +8.86 | +10.70 | +10.59 | +8.85 | +11.49 | 2.64 | +6.22 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +8.86 | +10.68 | +10.58 | +8.84 | +11.49 | 2.65 | +6.20 |
+| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_i | +6.07 | +7.91 | +8.56 | +7.66 | +4.04 | 4.51 | +1.56 |
+| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_q | +6.08 | +7.88 | +8.53 | +7.58 | +3.91 | 4.62 | +1.46 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_i | +5.50 | +8.32 | +8.58 | +5.33 | +7.59 | 3.26 | +2.25 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_q | +5.51 | +8.26 | +8.53 | +5.32 | +7.51 | 3.20 | +2.31 |
+| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_i | +4.24 | +8.48 | +10.34 | +10.37 | +10.98 | 6.75 | -2.51 |
+| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_q | +4.66 | +8.39 | +10.33 | +10.41 | +11.01 | 6.35 | -1.70 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +9.48 | +10.81 | +10.56 | +9.58 | +9.37 | 1.45 | +8.03 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +9.46 | +10.80 | +10.55 | +9.59 | +9.38 | 1.42 | +8.04 |
+| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_i | +9.46 | +9.13 | +10.54 | +10.07 | +10.06 | 1.41 | +8.05 |
+| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_q | +9.48 | +8.97 | +10.54 | +10.03 | +8.11 | 2.43 | +7.05 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +8.71 | +10.46 | +10.45 | +8.71 | +11.22 | 2.51 | +6.19 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +8.69 | +10.44 | +10.43 | +8.71 | +11.22 | 2.53 | +6.16 |
+
+The table gives the run of each reading, the floor study case of that name, with its CPU seconds and its time points beyond the grid's count.
+
+| Corner | Core | Setting | own | step/3 | step/9 | reltol/3 | reltol/9 |
+|---|---|---|---|---|---|---|---|
+| `tt` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04`, 244 s, +0 | `real_smooth_83ps_1e-04`, 727 s, +0 | `real_smooth_28ps_1e-04`, 2047 s, +0 | `real_smooth_250ps_3.3e-05`, 250 s, +0 | `real_smooth_250ps_1.1e-05`, 261 s, +0 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04`, 582 s, +0 | `real_smooth_33ps_1e-04`, 1656 s, +0 | `real_smooth_11ps_1e-04`, 4972 s, +0 | `real_smooth_100ps_3.3e-05`, 603 s, +0 | `real_smooth_100ps_1.1e-05`, 596 s, +0 |
+| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_ss_hot`, 254 s, +0 | `real_smooth_83ps_1e-04_ss_hot`, 737 s, +0 | `real_smooth_28ps_1e-04_ss_hot`, 2074 s, +0 | `real_smooth_250ps_3.3e-05_ss_hot`, 264 s, +0 | `real_smooth_250ps_1.1e-05_ss_hot`, 280 s, +0 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ss_hot`, 541 s, +0 | `real_smooth_33ps_1e-04_ss_hot`, 1600 s, +0 | `real_smooth_11ps_1e-04_ss_hot`, 4902 s, +0 | `real_smooth_100ps_3.3e-05_ss_hot`, 692 s, +0 | `real_smooth_100ps_1.1e-05_ss_hot`, 578 s, +0 |
+| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_ff_cold`, 266 s, +0 | `real_smooth_83ps_1e-04_ff_cold`, 664 s, +0 | `real_smooth_28ps_1e-04_ff_cold`, 1935 s, +0 | `real_smooth_250ps_3.3e-05_ff_cold`, 274 s, +0 | `real_smooth_250ps_1.1e-05_ff_cold`, 289 s, +0 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold`, 580 s, +0 | `real_smooth_33ps_1e-04_ff_cold`, 1452 s, +0 | `real_smooth_11ps_1e-04_ff_cold`, 4487 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold`, 745 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold`, 646 s, +0 |
+| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_half`, 245 s, +0 | `real_smooth_83ps_1e-04_half`, 729 s, +0 | `real_smooth_28ps_1e-04_half`, 2044 s, +0 | `real_smooth_250ps_3.3e-05_half`, 254 s, +0 | `real_smooth_250ps_1.1e-05_half`, 257 s, +0 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_half`, 581 s, +0 | `real_smooth_33ps_1e-04_half`, 1573 s, +0 | `real_smooth_11ps_1e-04_half`, 4946 s, +0 | `real_smooth_100ps_3.3e-05_half`, 607 s, +0 | `real_smooth_100ps_1.1e-05_half`, 603 s, +0 |
+
+The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each setting against twice the larger band of the two cores (DR-46).
+
+| Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band | Counts |
+|---|---|---|---|---|---|---|---|---|
+| 0.25 ns at reltol 1e-4 | if_i | +11.22 | 2.78 | +10.97 | 1.56 | +0.25 | 5.56 | no |
+| 0.25 ns at reltol 1e-4 | if_q | +11.31 | 4.81 | +11.04 | 2.10 | +0.27 | 9.62 | no |
+| 0.1 ns at reltol 1e-4 | if_i | +12.34 | 0.59 | +12.04 | 0.48 | +0.30 | 1.17 | no |
+| 0.1 ns at reltol 1e-4 | if_q | +12.33 | 0.59 | +12.03 | 0.48 | +0.30 | 1.17 | no |
+<!-- band table ends -->
