@@ -116,9 +116,9 @@ Architecture and what covers it in this tree.
        0.3 ps LO edges to get there, because an S switch changes state at
        the first time point past its threshold. The study's own two-tone
        deck uses conductance switches, whose false IM3 read about -186 dBc.
-       On ``mixer_core`` the bench runs one level of -25 dBm on fixed grids
-       of 1/30 and 0.25 ns, whose floors FM I/Q Passive Mixer Design Note,
-       sections 5.4 and 5.5, gives (DR-31, DR-43).
+       On ``mixer_core`` the bench runs one level of -25 dBm on the fixed
+       0.1 ns grid at every corner, whose bands FM I/Q Passive Mixer Design
+       Note, section 5.8, gives (DR-31, DR-43, DR-45).
    * - DR-8
      - One MSB unit moved by 70 um shifts the 31/32 DNL by about 0.001 LSB
        against a spread of 0.1 LSB. A patch on the pattern only crashes the

@@ -250,7 +250,7 @@ def test_bench_runs_the_chosen_setting_at_each_corner():
                 if each["corner"] == corner and each["core"] == "intact"]
         assert any(setting[0] == pytest.approx(step, rel=1e-8) and setting[1] == reltol
                    for step, reltol in held), corner
-        assert corner in pending_rows().get("mixer:spec:iip3_guarded", ""), corner
+        assert corner in pending_rows().get("mixer:spec:iip3_guarded/schematic", ""), corner
 
 
 def test_guarantee_sits_twice_the_larger_band_below_the_intact_reading():

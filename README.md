@@ -37,7 +37,7 @@ the table below.
 | `make gallery`, `make mixer`, `make dac` | one `signoff run` each |
 | `make unit` | pytest alone |
 | `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
-| `make floor` | the `iip3` bench's floor against its cost, the bands of its settings and the bypass lever on `conv` and `bw`, outside CI, about 28 CPU hours, tables in `build/study/`, the band table in `blocks/mixer/benches/iip3_bands.toml` and the design note |
+| `make floor` | the `iip3` bench's floor against its cost, the bands of its settings and the bypass lever on `conv` and `bw`, outside CI, about 24 CPU hours, tables in `build/study/`, the band table in `blocks/mixer/benches/iip3_bands.toml` and the design note |
 | `make bench-library` | times `redpal` against the kit's Magic nfet generator on one unit, a 64 x 64 unit array and a 16-finger pair, outside CI, about 9 CPU seconds |
 
 ## 2. Tools the project needs

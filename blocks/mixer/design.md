@@ -475,8 +475,10 @@ and 160 kHz and the IM5 products at 40 and 190 kHz fall on bins. The gates are
 B sources with logistic edges of the same 50 % crossings and 10 to 90 % time as
 the trapezoids of the other benches. They set no breakpoints, so with trtol
 1000 every time step is the step cap, and the grid is fixed and divides the
-2.5 ns between gates (DR-43). The deck runs one level at every corner, on the
-grid that sections 5.4 and 5.5 choose for that corner.
+2.5 ns between gates (DR-43). The deck runs one level at every corner, on
+the setting that the band table of section 5.8 chooses. It prints its grid
+step, its reltol, its accepted time points and the points beyond its grid's
+count.
 
 `iip3_post.py` refers each product to the input through the gain at its own
 frequency and prints two figures per path from the same FFT (DR-5, DR-37).
@@ -490,7 +492,8 @@ judge `iip3_im3_dbm`, because the bound also counts the simulator's IM5. The
 bench also prints the stronger IM3 and IM5 products in dBc and the peak
 differential IF swing `swing_v`. The script refuses a trace whose tones are not
 the strongest bins near their own or lie 3 dB or more apart, and reads its
-tone level, tones and window from the bench deck.
+tone level, tones and window from the bench deck. It prints each IIP3 figure
+again less the band of the run's setting, as section 5.8 describes.
 
 The `bw` bench drives fourteen tones at 50 to 1000 kHz offsets, -48 dBm each,
 in one 20 us window after 5 us of settling, with the quad gates at the
@@ -650,13 +653,14 @@ grids.
 
 Neither outer corner has a setting shown converged. The 1/30 ns grid and
 the pulse case at 3e-6 differ by up to 2.5 dB in IM3 at `ss_hot` and 1.2 dB
-at `ff_cold`, and no finer case was run there. The bench runs both corners
+at `ff_cold`, and no finer case was run there. The bench ran both corners
 on the 0.25 ns grid, which costs 250 CPU s a run against 1450 to 1650 on
-1/30 ns. At both corners it reads each figure below every tighter case of
-the table. The lower path's `iip3_dbm` reads 6.07 dBm at `ss_hot` against
+1/30 ns. At both corners it read each figure below every tighter case of
+the table. The lower path's `iip3_dbm` read 6.07 dBm at `ss_hot` against
 8.26 and 9.08 dBm on 1/30 ns and with the pulse at 3e-6, and 4.24 dBm at
-`ff_cold` against 10.80 and 10.52 dBm. The specification's row is thus
-judged on a low figure at both corners.
+`ff_cold` against 10.80 and 10.52 dBm. The specification's row was thus
+judged on a low figure at both corners, until section 5.8 moved both to the
+0.1 ns grid.
 
 A level 3 dB lower shows whether a product is the circuit's. An IM3 product
 of the circuit falls 6 dB in dBc for 3 dB less input and an IM5 product 12
@@ -725,15 +729,16 @@ below both. The miss stands in `signoff/pending` as
 ### 5.7 Half-width fault and cost
 
 The planted fault `aux_half_width` halves the width of every finger of Mn3-4
-and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt`, on the bench's
-1/30 ns grid. With the fault the core reads
-`iip3_im3_dbm` +12.45 dBm against +12.86 dBm intact (study case
-`real_smooth_33ps_1e-04_half` of section 5.4, which runs the bench's own
-`tt` setting), 9.45 dB above the row, so the fault is not caught. The auxiliary devices move the core's IIP3 by
-less than the floor's scatter because the quads and TIAs set it (DR-32), and
+and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt` on the bench's
+0.1 ns grid. With the fault the core reads `iip3_im3_dbm` +12.03 dBm with a
+band of 0.48 dB, against +12.33 dBm with a band of 0.59 dB intact (section
+5.8), so the fault is not caught. The auxiliary devices move the core's IIP3
+by less than twice the band because the quads and TIAs set it (DR-32), and
 a stage drawn at the null would still leave IM3 under the floor of this
 setting (DR-42). The fault stays in `signoff/mixer.toml` and is listed in
-`signoff/pending` with this figure.
+`signoff/pending` with these figures. On the 1/30 ns grid that the bench
+ran before, the fault read +12.45 dBm against +12.86 dBm intact (study case
+`real_smooth_33ps_1e-04_half` of section 5.4).
 
 `signoff/budget.md` counts every run of CI with its CPU time.
 
@@ -850,3 +855,41 @@ The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each se
 | 0.1 ns at reltol 1e-4 | if_i | +12.34 | 0.59 | +12.04 | 0.48 | +0.30 | 1.17 | no |
 | 0.1 ns at reltol 1e-4 | if_q | +12.33 | 0.59 | +12.03 | 0.48 | +0.30 | 1.17 | no |
 <!-- band table ends -->
+
+The table command takes at each corner the cheapest setting whose guarded
+figures clear every row there. Where a planted fault reruns a row at that
+corner, the setting must also leave that row at least twice the larger band
+of the intact and faulted cores below the intact reading, so that a catch
+would be the circuit's (DR-46). The bench's setting at each corner follows
+from the tables above.
+
+1. At `tt` the 0.25 ns grid clears both rows, but its band of 4.81 dB on the
+   Q path puts twice the band 9.62 dB under the intact +11.31 dBm, below the
+   guarantee's +3 dBm. The 0.1 ns grid reads a band of 0.59 dB from IM3
+   alone and 2.65 dB with the bound, and the bench runs it.
+2. At `ff_cold` the 0.25 ns grid reads `iip3_dbm` +4.24 dBm against 10.34 to
+   10.98 dBm on the tighter runs, a band of 6.75 dB. The 0.1 ns grid reads a
+   band of 1.45 dB, clears the row by 5.03 dB, and the bench runs it.
+3. At `ss_hot` no setting read clears the `iip3_guarded` row. The bench's
+   own reading on the 0.1 ns grid, +5.50 dBm, lies under the 8.26 to 8.58 dBm
+   of the tighter grids, and less its band of 3.26 dB it reads +2.25 dBm.
+   The 0.25 ns grid reads +1.46 dBm. The bench runs the 0.1 ns grid, whose
+   band is the smaller, and the miss stands in `signoff/pending` as
+   `mixer:spec:iip3_guarded`.
+
+The bench therefore runs one setting, the 0.1 ns grid at reltol 1e-4, at
+every corner. `tests/test_bands.py` compares it with the choice of the band
+table and the table's digests with the netlists built now.
+
+At the bench's setting the half-width fault drops `iip3_im3_dbm` by 0.30 dB,
+against twice the larger band of 1.17 dB, so the floor swallows the drop and
+no catch in CI would count. The Gm stage's own two-tone IIP3 rose from +20.9
+to +24.9 dBm at half width at `tt` (section 3.5), so the core's drop is not
+the Gm stage's either. The fault stays on the guarantee row, and the row on
+the Gm stage's own two-tone IIP3 to which REDPAL Architecture, section 8,
+then moves it is not written yet.
+
+The band study ran 40 cases for 47036 CPU s, one thread each, with up to
+ten runs on eight cores. A run of the bench's setting took 541 to 582 CPU s
+at the three corners and on the faulted core, against 1452 to 1656 CPU s on
+the 1/30 ns grid.
