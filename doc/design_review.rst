@@ -57,9 +57,10 @@ Architecture and what covers it in this tree.
      - DACs stay out of the mixer benches. The current row moves to the short
        ``supply`` bench on the top, gain stays on the core, and every CI run is
        counted in a budget.
-     - ``signoff/budget.md`` counts the runs that exist, 88.2 CPU minutes,
-       of which the IIP3 corners and their fault rerun take 60.4. Pending
-       row ``plan:budget`` for the benches that do not fit yet.
+     - ``signoff/budget.md`` counts the runs that exist, 65.6 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 38.1, and the
+       benches not yet written at their probe rates. Pending row
+       ``plan:budget``, since with them CI does not fit.
    * - DR-2
      - Five hundred DC-biased DAC devices beside the 42-device core raise its
        cost from 3 to 40 CPU s per simulated microsecond.
@@ -218,9 +219,10 @@ Architecture and what covers it in this tree.
      - blocks release
      - DR-17, noise counted at its own measured rate, and the counted
        budget.
-     - ``signoff/budget.md`` counts the runs that exist, 88.2 CPU minutes,
-       of which the IIP3 corners and their fault rerun take 60.4. Pending
-       row ``plan:budget`` for the benches that do not fit yet.
+     - ``signoff/budget.md`` counts the runs that exist, 65.6 CPU minutes,
+       of which the IIP3 corners and their fault rerun take 38.1, and the
+       benches not yet written at their probe rates. Pending row
+       ``plan:budget``, since with them CI does not fit.
    * - DR-19
      - A locked corner takes no extra parameters and a plain deck learns only
        ``{vdd}``, so pulse timing per corner cannot reach the deck.
@@ -618,8 +620,9 @@ covers it.
        rate and states the extraction factor that the remaining minutes
        absorb. The noise row runs its shortest window in CI.
      - counted, not built
-     - ``signoff/budget.md``, sections 4 and 5. Pending row
-       ``plan:budget``.
+     - ``signoff/budget.md``, section 5 for the benches not yet written
+       and section 3 for the measured eight-core and two-core runs. Pending
+       row ``plan:budget``.
    * - DR-49
      - A grid that ngspice cuts reads low unseen. At reltol 3e-6 the
        0.1 ns grid took 1.09 M points against 1.00 M and the core read

@@ -13,49 +13,99 @@ time of each sign-off run for information.
 
 The table lists the runs of one CI pass. The CPU seconds of each bench run
 come from the study runs of FM I/Q Passive Mixer Design Note, sections 5.4
-to 5.6, which run the same decks on the schematic of `mixer_core` with one
-thread, model loads included, beside up to seven other runs on eight cores.
+to 5.8, which run the same decks on the schematic of `mixer_core` with one
+thread, model loads included, beside up to nine other runs on eight cores.
 Each fault run reruns the row it targets at that row's corners. The pytest
-row is the user and system time of `make unit`, and the gallery row keeps
-the figure of the commit that last changed it.
+row is the user and system time of `make unit` on one core, and the gallery
+row is the gallery's `signoff run` in the eight-core run of section 3.
 
 | Run | Cell | Corners | Length each | CPU s each | CPU min |
 |---|---|---|---|---|---|
-| pytest, with the IIP3 decks, the gate timing and the conv stand-in | none | none | fixed decks | not a rate | 1.8 |
+| pytest, with the IIP3 decks, the short grid runs, the gate timing and the conv stand-in | none | none | fixed decks | not a rate | 1.5 |
 | gallery sign-off | twelve primitives | none | DRC, LVS, extraction, four capacitance benches | not a rate | 0.4 |
 | `conv`, bypass | mixer_core | 3 | 15 us, 0.3 ns cap | 74 to 89 | 4.1 |
 | `bw`, bypass | mixer_core | 3 | 25 us, 0.3 ns cap | 136 to 153 | 7.2 |
-| `iip3` at `tt` | mixer_core | 1 | 105 us on a 1/30 ns grid, 3.0 M points | 1551 | 25.9 |
-| `iip3` at `ss_hot` and `ff_cold` | mixer_core | 2 | 105 us on a 0.25 ns grid, 0.40 M points | 247, 260 | 8.5 |
+| `iip3` | mixer_core | 3 | 105 us on a 0.1 ns grid, 1.00 M points | 582, 541, 580 | 28.4 |
 | `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | about 144 | 7.2 |
 | fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 142 | 7.1 |
-| fault `aux_half_width`, reruns `iip3` | mixer_core | `tt` | 105 us on a 1/30 ns grid | 1558 | 26.0 |
+| fault `aux_half_width`, reruns `iip3_guarantee_tt` | mixer_core | `tt` | 105 us on a 0.1 ns grid | 581 | 9.7 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 88.2 |
+| total | | | | | 65.6 |
 
-The `startup` rows keep the figures of the commit that added that bench,
-since neither deck changed.
+The `iip3` corners are `tt`, `ss_hot` and `ff_cold` in that order. The
+`conv`, `bw` and `startup` rows keep the figures of the commits that last
+changed those decks. The mixer's run is counted at 63.7 CPU minutes, of
+which `iip3` and its fault take 38.1.
 
-The whole `.ci/run` of this change took 85.4 CPU minutes of user and system
-time on a fresh clone, with no other run on the machine (`time bash
-.ci/run`), and 49.8 minutes elapsed on eight cores. The mixer's `signoff
-run` took 83.3 of them (4978 s user and 22 s system). Its bench and fault
-stages took 1485 and 1435 s elapsed, each set by its one-thread `iip3` run
-at `tt`.
+## 3. Measured runs
 
-## 3. Over the aim
+The table gives `time bash .ci/run` on fresh clones with an empty HOME. The
+eight-core run had the machine to itself and is of commit
+f2f4ba4, the first of this change, whose benches, decks and tests are those
+of the change. Its `signoff run` of the mixer failed only for the row
+`mixer:spec:iip3_guarded/schematic`, which that commit's `signoff/pending`
+did not list yet. The two-core run is of commit 535a4b6, pinned to cores 0
+and 1 with `taskset -c 0,1`, while the pytest run of section 2 used core 4.
 
-The mixer's run is counted at 86.0 CPU minutes and measured at 83.3 against
-the 60 it should take, and the whole of CI at 88.2 and 85.4 against 100. The
-two runs at `tt` on the 1/30 ns grid take 51.9 of them, the guarantee row's
-and its fault's. Neither can move to a cheaper grid, since no grid coarser
-than 1/30 ns reads within 0.5 dB of a finer one at `tt` (FM I/Q Passive
-Mixer Design Note, section 5.4). What is left to cut is named in the pending
-row `plan:budget`.
+| Run | Cores | CPU min, all of CI | CPU min, mixer's run | Elapsed (min) | Mixer's bench and fault stages (s elapsed) |
+|---|---|---|---|---|---|
+| eight cores | 8 | 72.5 | 68.6 | 22.6 | 656, 566 |
+| two cores | 2 | 70.3 | 68.1 | 37.5 | 1492, 642 |
 
-## 4. Not yet counted
+Both runs passed. On two cores CI ends 22.5 minutes inside its 60. The
+mixer's run measures 4.4 to 4.9 CPU minutes above its count. The count takes
+each deck's own ngspice time from the study, while the measure also holds
+the sign-off command's netlisting, post scripts and the fault's copy of the
+project.
 
-The benches not yet written are `supply`, `noise` and the DAC's `linearity`
-and `carry`. The extracted rates of `mixer_core` and `mixer_top` are not
-measured. Each enters this table with its measured rate when it lands, and
-the pending row `plan:budget` stands until all of them have.
+## 4. Over the aim
+
+The mixer's run is counted at 63.7 and measured at 68.6 CPU minutes against
+the 60 it should take, so it misses by 3.7 counted and 8.6 measured. All of
+CI is counted at 65.6 and measured at 72.5 against 100. The `iip3` bench at
+`tt` and its fault moved from the 1/30 ns grid to the 0.1 ns grid and saved
+about 32 CPU minutes. The outer corners moved from the 0.25 ns grid to the
+0.1 ns grid and cost about 10 CPU minutes more, because at `ff_cold` the
+0.25 ns grid does not clear its row at the limit plus the band, and at
+`ss_hot` neither grid does and the 0.1 ns grid has the smaller band (FM I/Q
+Passive Mixer Design Note, section 5.8).
+
+The cuts that remain are these.
+
+1. The `tia_no_startup` fault on a start-up row at `tt` alone saves about
+   4.7 CPU minutes.
+2. `ss_hot` on the 0.25 ns grid saves about 4.8 CPU minutes and reads a band
+   of 4.62 dB against 3.26 dB, where neither clears the row.
+3. The `aux_half_width` fault on a row of the Gm stage's own two-tone IIP3
+   at `tt`, which REDPAL Architecture, section 8, asks for once the core's
+   band swallows the fault's drop, costs a few CPU minutes against 9.7.
+
+## 5. Not yet counted
+
+The table counts the benches not yet written at the rates of REDPAL
+Architecture, section 5.6, on the schematic. The `supply` length is that
+section's settling and 20 LO periods, taken as 2 us, at the core's 5.6 CPU s
+per us with the pulse gates and the divide-by-4's 10 CPU s per us, with
+3.5 s of model load.
+
+| Run | Cell | Corners | Length each | CPU s each | CPU min |
+|---|---|---|---|---|---|
+| `noise`, shortest window | mixer_core | `tt` | 105 us, one trnoise source | 1320 to 1740 | 22 to 29 |
+| `supply` | mixer_top | 3 | 2 us | about 35 | 1.7 |
+| DAC `linearity` and `carry` | dac_top | 3 | mismatch samples and carry codes | not a rate | about 25 |
+| total | | | | | 49 to 56 |
+
+With them CI reaches 114 to 121 CPU minutes on the schematic, before any
+extraction, against 100. The extraction factor that the remaining minutes
+absorb is the 98.1 minutes left after pytest and the gallery over the 112 to
+119 minutes of simulation, 0.82 to 0.87, so no extraction factor fits and
+the schematic rates alone miss the budget by 14 to 21 CPU minutes.
+
+The second-round core has no band table of its own, so the budget keeps the
+1/30 ns cost at `tt` for it (DR-47). Its `iip3` run at `tt` and its fault
+are then counted at 1656 and 1573 CPU s, the first core's 1/30 ns runs of
+the band study, and its mixer's run at 98.1 CPU minutes on the schematic.
+
+The extracted rates of `mixer_core` and `mixer_top` are not measured. The
+pending row `plan:budget` stands until each bench is counted at its
+measured rate and the whole fits.

@@ -523,20 +523,26 @@ a one-off run of the bench's own folder.
 
 The table gives the figures of the `iip3` bench at each corner, from `signoff
 run signoff/mixer.toml` on the schematic of `mixer_core`, in `.ci/run` on a
-fresh clone of this change. The IM3 and IM5 columns give the stronger
-product of each kind over both paths, in dBc of the input tone.
+fresh clone of commit f2f4ba4, the first of this change, on eight cores.
+Every corner runs the 0.1 ns grid at reltol 1e-4 (section 5.8). The band
+column gives the larger band of the two paths at that setting, from IM3
+alone and with the bound, and the guarded columns each figure less its own
+path's band. The IM3 and IM5 columns
+give the stronger product of each kind over both paths, in dBc of the input
+tone.
 
-| Corner | Grid | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
-|---|---|---|---|---|---|---|
-| `tt` | 1/30 ns | 10.701, 10.682 | 12.863, 12.859 | -75.7 | -93.2 | 0.408, 0.409 |
-| `ss_hot` | 0.25 ns | 6.074, 6.083 | 8.974, 9.055 | -67.9 | -82.2 | 0.384, 0.384 |
-| `ff_cold` | 0.25 ns | 4.236, 4.659 | 7.722, 7.825 | -65.4 | -77.6 | 0.448, 0.447 |
+| Corner | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | Band IM3, bound (dB) | `iip3_guarded_dbm` I, Q (dBm) | `iip3_im3_guarded_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 8.856, 8.856 | 12.339, 12.329 | 0.586, 2.652 | 6.217, 6.204 | 11.753, 11.743 | -74.7 | -86.9 | 0.409, 0.409 |
+| `ss_hot` | 5.503, 5.513 | 8.260, 8.272 | 3.116, 3.257 | 2.246, 2.310 | 5.144, 5.181 | -66.5 | -81.5 | 0.378, 0.378 |
+| `ff_cold` | 9.476, 9.457 | 11.703, 11.693 | 0.336, 1.446 | 8.030, 8.038 | 11.367, 11.364 | -73.4 | -90.8 | 0.447, 0.447 |
 
-The specification's row of +3 dBm holds on `iip3_dbm` with 1.24 dB to spare
-at `ff_cold`, and the guarantee row at `tt` on `iip3_im3_dbm` with 9.86 dB.
-Neither figure is converged (section 5.4), and at `ss_hot` and `ff_cold` the
-0.25 ns grid reads below the 1/30 ns grid (section 5.5), so the two outer
-corners are judged on a low figure. The peak differential swing of 0.38 to
+The specification's `iip3` row of +3 dBm holds on `iip3_dbm` at every corner,
+with 2.50 dB to spare at `ss_hot`. Held at the limit plus the band, the
+`iip3_guarded` row misses at `ss_hot` by 0.75 dB and holds at `tt` and
+`ff_cold`. The guarantee row at `tt` holds on `iip3_im3_guarded_dbm` with
+8.74 dB to spare. Each reading equals the band table's own reading of its
+corner to the printed digit. The peak differential swing of 0.38 to
 0.45 V is what the TIA outputs near 0.5 V must carry (REDPAL Architecture,
 section 5.3).
 
@@ -778,8 +784,8 @@ second to pass it).
 The floor study's table command, `python3 floor.py table --bands`, writes
 the band table below from the study's run folders. Each run is a floor study
 case of section 5.4 with its own step and reltol, and a case whose deck
-differs from the one that the schematic and its setting give now, comments
-aside, is run again. The same command writes `iip3_bands.toml`.
+differs from the one that the schematic and its setting give now, blank,
+comment and `.csparam` lines aside, is run again. The same command writes `iip3_bands.toml`.
 
 <!-- band table begins -->
 <!-- Written by blocks/mixer/study/floor.py table from iip3_bands.toml. -->
@@ -867,15 +873,15 @@ from the tables above.
    Q path puts twice the band 9.62 dB under the intact +11.31 dBm, below the
    guarantee's +3 dBm. The 0.1 ns grid reads a band of 0.59 dB from IM3
    alone and 2.65 dB with the bound, and the bench runs it.
-2. At `ff_cold` the 0.25 ns grid reads `iip3_dbm` +4.24 dBm against 10.34 to
-   10.98 dBm on the tighter runs, a band of 6.75 dB. The 0.1 ns grid reads a
+2. At `ff_cold` the 0.25 ns grid reads `iip3_dbm` +4.24 dBm against 8.39 to
+   11.01 dBm on its four tighter runs, a band of 6.75 dB. The 0.1 ns grid reads a
    band of 1.45 dB, clears the row by 5.03 dB, and the bench runs it.
 3. At `ss_hot` no setting read clears the `iip3_guarded` row. The bench's
    own reading on the 0.1 ns grid, +5.50 dBm, lies under the 8.26 to 8.58 dBm
    of the tighter grids, and less its band of 3.26 dB it reads +2.25 dBm.
    The 0.25 ns grid reads +1.46 dBm. The bench runs the 0.1 ns grid, whose
    band is the smaller, and the miss stands in `signoff/pending` as
-   `mixer:spec:iip3_guarded`.
+   `mixer:spec:iip3_guarded/schematic`.
 
 The bench therefore runs one setting, the 0.1 ns grid at reltol 1e-4, at
 every corner. `tests/test_bands.py` compares it with the choice of the band
