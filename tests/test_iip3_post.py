@@ -176,7 +176,7 @@ def write_paths(folder, power=LEVEL_DBM, **each):
 STAND_IN    = ".subckt stand_in a b\nr1 a b 1k\n.ends stand_in\n"
 GRID_STEP   = 1e-10
 TOLERANCE   = 1e-4
-READINGS    = ("own", "step/3", "step/9", "reltol/3", "reltol/9")
+READINGS    = iip3_post.bands.READINGS
 
 
 def band_inputs(folder, log=None, netlist=STAND_IN):

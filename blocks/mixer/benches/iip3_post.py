@@ -54,7 +54,7 @@ PRINTED_PRECISION = 1e-8
 WHOLE_SAMPLES     = 1e-3
 WHOLE_CYCLES      = 1e-6
 
-# The deck prints its step and reltol to seven digits
+# Relative match of a printed step or reltol to its band entry
 SETTING_TOLERANCE = 1e-6
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -613,8 +613,10 @@ def main(argv=None):
         print(f"iip3_im3_dbm = {each.iip3_im3:.3f}")
         print(f"iip3_band_db = {band['iip3_dbm', name]:.3f}")
         print(f"iip3_im3_band_db = {band['iip3_im3_dbm', name]:.3f}")
-        print(f"iip3_guarded_dbm = {each.iip3_bound - band['iip3_dbm', name]:.3f}")
-        print(f"iip3_im3_guarded_dbm = {each.iip3_im3 - band['iip3_im3_dbm', name]:.3f}")
+        guarded = bands.Banded(each.iip3_bound, band["iip3_dbm", name]).guarded
+        guarded_im3 = bands.Banded(each.iip3_im3, band["iip3_im3_dbm", name]).guarded
+        print(f"iip3_guarded_dbm = {guarded:.3f}")
+        print(f"iip3_im3_guarded_dbm = {guarded_im3:.3f}")
         print(f"im3_dbc = {each.im3_dbc:.3f}")
         print(f"im5_dbc = {each.im5_dbc:.3f}")
         print(f"swing_v = {each.swing:.4f}")

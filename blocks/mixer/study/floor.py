@@ -114,10 +114,6 @@ class Setting:
     step:    float    # s
     reltol:  float
 
-    @property
-    def name(self):
-        return f"{step_name(self.step)}_{tolerance_name(self.reltol)}"
-
     def members(self):
         """The step and reltol of each of the five readings of bands.READINGS."""
         step, reltol = self.step, self.reltol
@@ -308,8 +304,8 @@ def finished(name):
     """Readings of a finished case per path, its CPU s and points, or None.
 
     A case whose deck differs from the one that its settings and the
-    schematic give now, comments aside, is not finished, so a changed
-    netlist is run again.
+    schematic give now, in any line that runs, is not finished, so a
+    changed netlist is run again.
     """
     folder = os.path.join(OUTPUT, name)
     if not os.path.exists(os.path.join(folder, "cpu.txt")):
@@ -432,11 +428,14 @@ def band_entries():
             entries.append(entry)
     return entries, missing
 
+def _configuration(config):
+    with open(config, "rb") as stream:
+        return tomllib.load(stream)
+
 def guarded_rows(config=CONFIG):
     """The rows that judge a guarded IIP3 figure, as (name, figure, min, corners),
     read from the configuration and the limits file it includes."""
-    with open(config, "rb") as stream:
-        settings = tomllib.load(stream)
+    settings = _configuration(config)
     with open(os.path.join(ROOT, settings["include"]), "rb") as stream:
         limits = tomllib.load(stream)
     every = [corner["name"] for corner in limits["corner"]]
@@ -448,21 +447,23 @@ def guarded_rows(config=CONFIG):
                          row.get("corners", every)))
     return rows
 
+def banded(entry, figure, path):
+    """The own reading of a band entry with its band."""
+    return bands.Banded(entry[figure][path]["own"], bands.band(entry[figure][path]))
+
 def clears(entry, rows):
     """The rows whose limits each path's reading less its band clears, and those it misses."""
     met, missed = [], []
     for name, figure, minimum, corners in rows:
         if entry["corner"] not in corners:
             continue
-        worst = min(entry[figure][path]["own"] - bands.band(entry[figure][path])
-                    for path in iip3_post.PATHS)
+        worst = min(banded(entry, figure, path).guarded for path in iip3_post.PATHS)
         (met if worst >= minimum else missed).append(name)
     return met, missed
 
 def fault_targets(config=CONFIG):
     """The row each planted fault reruns, as {fault: row name}."""
-    with open(config, "rb") as stream:
-        settings = tomllib.load(stream)
+    settings = _configuration(config)
     return {fault["name"]: fault["fails"].split(":", 1)[1] for fault in settings.get("fault", [])
             if fault["fails"].startswith("spec:")}
 
@@ -475,8 +476,8 @@ def placed(intact, faulted, row):
     and faulted cores below the intact reading on every path (DR-46)."""
     name, figure, minimum, corners = row
     for path in iip3_post.PATHS:
-        margin = 2 * max(bands.band(intact[figure][path]), bands.band(faulted[figure][path]))
-        if intact[figure][path]["own"] - margin < minimum:
+        first, second = banded(intact, figure, path), banded(faulted, figure, path)
+        if first.value - 2 * max(first.band, second.band) < minimum:
             return False
     return True
 
@@ -557,12 +558,12 @@ def band_markdown(entries, rows):
         for entry in entries:
             for path in iip3_post.PATHS:
                 readings = entry[figure][path]
-                band = bands.band(readings)
+                reading = banded(entry, figure, path)
                 mark = " (bench)" if choice.get(entry["corner"]) is entry else ""
                 lines.append(f"| `{entry['corner']}` | {entry['core']} | "
                              f"{_setting_text(entry)}{mark} | {path} | "
                              + " | ".join(f"{readings[reading]:+.2f}" for reading in bands.READINGS)
-                             + f" | {band:.2f} | {readings['own'] - band:+.2f} |")
+                             + f" | {reading.band:.2f} | {reading.guarded:+.2f} |")
     lines += ["", "The table gives the run of each reading, the floor study case of that name, "
               "with its CPU seconds and its time points beyond the grid's count.", "",
               "| Corner | Core | Setting | " + " | ".join(bands.READINGS) + " |",
@@ -581,15 +582,11 @@ def fault_markdown(entries):
              "| Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band "
              "| Counts |", "|" + "---|" * 9]
     for setting in BAND_SETTINGS:
-        pair = [next((each for each in entries if each["corner"] == "tt"
-                      and each["core"] == core and each["step"] == setting.step
-                      and each["reltol"] == setting.reltol), None)
-                for core in ("intact", "aux_half_width")]
+        pair = [_entry(entries, "tt", core, setting) for core in ("intact", "aux_half_width")]
         if None in pair:
             continue
         for path in iip3_post.PATHS:
-            intact, half = (bands.Banded(each["iip3_im3_dbm"][path]["own"],
-                                         bands.band(each["iip3_im3_dbm"][path])) for each in pair)
+            intact, half = (banded(each, "iip3_im3_dbm", path) for each in pair)
             lines.append(f"| {_setting_text(pair[0])} | {path} | {intact.value:+.2f} | "
                          f"{intact.band:.2f} | {half.value:+.2f} | {half.band:.2f} | "
                          f"{intact.value - half.value:+.2f} | "
