@@ -13,7 +13,8 @@ GDS       := $(GALLERY:%=build/gds/%.gds)
 LIBRARY   := $(wildcard redpal/*.py redpal/*/*.py) gallery/common.py
 CONFIGS   := gallery mixer dac
 
-.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study floor bench-library
+.PHONY: all setup gds gallery mixer dac signoff check-guard-rings test unit study floor backend \
+        bench-library
 
 all: setup gds signoff
 
@@ -72,6 +73,9 @@ study:
 
 floor:
 	$(MAKE) -C blocks/mixer/study floor levers
+
+backend:
+	$(MAKE) -C blocks/mixer/study backend compression crossings
 
 # ----------------------------------------------------------------------
 # Library benchmark against Magic's generators, outside CI

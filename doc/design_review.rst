@@ -17,8 +17,9 @@ the cases of a later review of the plan (section 4 of that document),
 section 4 the findings of the review of the study and library issues
 (section 5 of that document), section 5 the findings about the ``iip3``
 bench among the probes of the first core and the review that followed them
-(sections 6 and 7 of that document), and section 6 the findings of the
-review after the IIP3 measurement (section 8 of that document).
+(sections 6 and 7 of that document), section 6 the findings of the
+review after the IIP3 measurement (section 8 of that document), and
+section 7 the findings about the core's back end from the same probes.
 
 A part that is not built yet is named by its row in ``signoff/pending``, the
 list of open items that CI prints (REDPAL Architecture, section 9).
@@ -426,8 +427,8 @@ These findings came from probes of the first core at tt on the schematic,
 each running the project's own ``iip3`` deck with one change, and from the
 review of the next issues, Design Review of the Architecture, sections 6 and
 7. This section takes those that concern how the ``iip3`` bench reads the
-circuit and what it costs. DR-32, DR-35, DR-36, DR-40 to DR-42 belong to
-other parts and are not listed here yet. Every figure named below comes from
+circuit and what it costs. DR-32 and DR-35 stand in section 7, and DR-36
+and DR-40 to DR-42 belong to other parts and are not listed here yet. Every figure named below comes from
 the runs of FM I/Q Passive Mixer Design Note, section 5.
 
 The table gives each finding with its severity, its fix, its status and what
@@ -636,3 +637,52 @@ covers it.
        ``tests/test_iip3_grid.py``, whose short run at reltol 3e-6 on the
        0.1 ns grid must fail it. The band table gives each reading's points
        beyond the grid.
+
+7. Back-end findings DR-32 and DR-35
+====================================
+
+These findings came from the probes of the first core at tt, Design Review
+of the Architecture, sections 6 and 7. The runs named below are those of
+FM I/Q Passive Mixer Design Note, section 6.
+
+The table gives each finding with its severity, its fix, its status and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 10 16
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - DR-32
+     - The TIAs, not the Gm stage, set the core's IIP3. The Gm stage's
+       2.2 kohm a side loaded the TIA inputs through the quads, the OTA had
+       33 dB of gain at 100 kHz, and the TIA outputs near 0.5 V clipped
+       from -22 dBm up.
+     - costs a redesign
+     - Cascodes on the Gm stage, a smaller Miller capacitor and a second
+       stage at half density in the OTA, and level-shift sinks at the TIA
+       inputs that set the outputs 0.28 V above the inputs.
+     - built on the schematic, the 2 dB comparison undecided
+     - The back-end tables of FM I/Q Passive Mixer Design Note, section
+       6, from ``make -C blocks/mixer/study backend``, and
+       ``tests/test_backend_study.py``. Pending rows
+       ``plan:mixer:study:back_end`` and
+       ``plan:mixer:study:back_end_cascade``.
+   * - DR-35
+     - The LO gap costs IIP3. The first core read +13.2 dBm with a 20 ps
+       gap against +10.9 dBm with 160 ps, at reltol 1e-4.
+     - breaks a row
+     - The LO generator keeps the largest gap as small as its corners
+       allow, and the benches follow the narrowed envelope. Until then the
+       ``iip3`` bench and every run of the back-end study keep the
+       envelope's 160 ps.
+     - open until the LO generator exists
+     - The ``iip3`` bench's gates at 160 ps, and the source-resistance runs
+       of FM I/Q Passive Mixer Design Note, section 6.1, on the same gap.
+       Pending rows ``plan:mixer:spec:lo_gap`` and ``plan:mixer:cell:lo_gen``.
+

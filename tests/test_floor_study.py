@@ -48,7 +48,8 @@ def test_level_and_corner_reach_the_deck(tmp_path):
 def test_ideal_case_swaps_only_the_ota(tmp_path):
     real = floor.deck(floor.Case("smooth", 0.1e-9), str(tmp_path))
     ideal = floor.deck(floor.Case("smooth", 0.1e-9, tia="ideal"), str(tmp_path))
-    assert "sky130_fd_pr__pfet_01v8_lvt" in real and "sky130_fd_pr__pfet_01v8_lvt" not in ideal
+    pair = "XM1   d1    inp  tail"
+    assert pair in real and pair not in ideal
     assert "eop   outp  cm   inp  inn  5e4" in ideal
     assert real.count("sky130_fd_pr__res_high_po_1p41") == ideal.count(
         "sky130_fd_pr__res_high_po_1p41") == 2
@@ -160,18 +161,27 @@ def test_deck_changed_in_a_line_that_runs_nothing_is_finished(tmp_path, monkeypa
 
 
 def test_band_cases_tighten_step_and_reltol_threefold():
-    names = floor.band_cases(floor.Setting(0.25e-9, 1e-4), "ss_hot")
-    assert names == {"own": "real_smooth_250ps_1e-04_ss_hot",
-                     "step/3": "real_smooth_83ps_1e-04_ss_hot",
-                     "step/9": "real_smooth_28ps_1e-04_ss_hot",
-                     "reltol/3": "real_smooth_250ps_3.3e-05_ss_hot",
-                     "reltol/9": "real_smooth_250ps_1.1e-05_ss_hot"}
+    names = floor.band_cases(floor.Setting(0.1e-9, 1e-4), "ss_hot")
+    assert names == {"own": "real_smooth_100ps_1e-04_ss_hot",
+                     "step/3": "real_smooth_33ps_1e-04_ss_hot",
+                     "step/9": "real_smooth_11ps_1e-04_ss_hot",
+                     "reltol/3": "real_smooth_100ps_3.3e-05_ss_hot",
+                     "reltol/9": "real_smooth_100ps_1.1e-05_ss_hot"}
     cases = {reading: floor.CASES[name] for reading, name in names.items()}
-    assert cases["step/9"].step == pytest.approx(0.25e-9 / 9, rel=1e-12)
+    assert cases["step/9"].step == pytest.approx(0.1e-9 / 9, rel=1e-12)
     assert cases["reltol/9"].reltol == pytest.approx(1e-4 / 9, rel=1e-12)
     assert {case.corner for case in cases.values()} == {"ss_hot"}
     assert floor.band_cases(floor.Setting(0.1e-9, 1e-4), "tt", "aux_half_width")["own"] \
         == "real_smooth_100ps_1e-04_half"
+
+
+def test_ideal_band_cases_swap_the_ota_at_every_corner():
+    for corner, setting in floor.IDEAL_PLAN:
+        names = floor.band_cases(setting, corner, tia="ideal")
+        cases = [floor.CASES[name] for name in names.values()]
+        assert all(name.startswith("ideal_smooth_") for name in names.values())
+        assert {(case.tia, case.corner) for case in cases} == {("ideal", corner)}
+    assert {corner for corner, _ in floor.IDEAL_PLAN} == {"tt", "ss_hot", "ff_cold"}
 
 
 def test_grid_count_holds_both_ends():

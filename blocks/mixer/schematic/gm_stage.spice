@@ -6,11 +6,17 @@
 
 .subckt gm_stage rf_p rf_n out_p out_n iref vdd vss
 
-* main devices in saturation
-XMN1  out_p gn_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
-XMN2  out_n gn_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
-XMP1  out_p gp_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
-XMP2  out_n gp_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
+* main devices in saturation, their drains held by the cascodes
+XMN1  sn_p  gn_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
+XMN2  sn_n  gn_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
+XMP1  sp_p  gp_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
+XMP2  sp_n  gp_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
+
+* cascodes, which raise the output resistance well above Rf (DR-32)
+XMN9  out_p vcn  sn_p  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=10
+XMN10 out_n vcn  sn_n  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=10
+XMP9  out_p vbp  sp_p  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=18
+XMP10 out_n vbp  sp_n  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=18
 
 * auxiliary devices in triode, gates near threshold
 XMN3  xn_p  an_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
@@ -18,9 +24,9 @@ XMN4  xn_n  an_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
 XMP3  xp_p  ap_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
 XMP4  xp_n  ap_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
 
-* CMFB current sources, kept off the signal gates
-XMP7  out_p vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
-XMP8  out_n vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
+* CMFB current sources, kept off the signal gates and under the PMOS cascodes
+XMP7  sp_p  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
+XMP8  sp_n  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
 
 * Vds limiters of the auxiliary devices
 XMN5  out_p vln  xn_p  vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
@@ -60,13 +66,21 @@ XMB5  vbp   iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=5
 
 * PMOS mirror, 5 uA a finger
 XMQ0  pb    pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=2
-XMQ1  vbn   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=5
+XMQ1  vcn   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=5
 XMQ2  vln   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=1
 XMQ3  van   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=1
 
-* main replicas, one finger of Mn1 and of Mp1
-XMNR  vbn   vbn  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=1
-XMPR  vbp   vbp  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
+* main replicas, one finger of Mn1 and of Mp1 under a cascode replica. The
+* replica current through XRCN sets the NMOS cascode gate 0.4 V above the
+* replica's own. The PMOS cascodes are low-threshold devices that share
+* the replica's gate, since a pfet_01v8 cascode needs more Vsg than a
+* 1.62 V supply leaves at the slow-cold crossing. Each main device keeps
+* 0.3 to 0.45 V of Vds over the corners, and its replica sees the same.
+XRCN  vcn   vbn  vss   sky130_fd_pr__res_high_po_0p35 L=17
+XMNC  vbn   vcn  xr    vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=1
+XMNR  xr    vbn  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=1
+XMPC  vbp   vbp  yr    vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=2
+XMPR  yr    vbp  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
 
 * auxiliary gate replicas, near threshold
 XMNG  van   van  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=4
@@ -82,10 +96,10 @@ XMPL  vlp   vlp  xpr   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=16
 * Common-mode feedback
 * ----------------------------------------------------------------------
 
-XRSP  out_p cm   vss   sky130_fd_pr__res_high_po_0p35 L=49
-XRSN  out_n cm   vss   sky130_fd_pr__res_high_po_0p35 L=49
-XRST  vdd   cm   vss   sky130_fd_pr__res_high_po_0p35 L=49
-XRSU  vdd   cm   vss   sky130_fd_pr__res_high_po_0p35 L=49
+XRSP  out_p cm   vss   sky130_fd_pr__res_high_po_0p35 L=99
+XRSN  out_n cm   vss   sky130_fd_pr__res_high_po_0p35 L=99
+XRST  vdd   cm   vss   sky130_fd_pr__res_high_po_0p35 L=99
+XRSU  vdd   cm   vss   sky130_fd_pr__res_high_po_0p35 L=99
 XRR1  vdd   vref vss   sky130_fd_pr__res_high_po_0p35 L=49
 XRR2  vref  r2   vss   sky130_fd_pr__res_high_po_0p35 L=49
 XRR3  r2    r3   vss   sky130_fd_pr__res_high_po_0p35 L=49

@@ -6,7 +6,8 @@ SHELL   := /bin/bash
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 WORKERS ?= 6
 
-.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor bands levers
+.PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor bands levers \
+        backend compression crossings
 
 # Tables land in build/study/ at the repository root
 gm: gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
@@ -44,3 +45,20 @@ bands:
 
 levers:
 	$(PYTHON) levers.py --workers $(WORKERS)
+
+# The core against ideal TIAs and one TIA alone, with the quads' source
+# resistance and the OTA's loop in place
+backend:
+	$(PYTHON) backend.py run --workers $(WORKERS)
+	$(PYTHON) backend.py source --workers 3
+	$(PYTHON) backend.py table
+
+# One tone stepped up from -31 dBm, and two tones at -31 and -19 dBm
+compression:
+	$(PYTHON) backend.py compression --workers $(WORKERS)
+	$(PYTHON) backend.py table
+
+# conv at the slow-cold and fast-hot crossings
+crossings:
+	$(PYTHON) backend.py crossings --workers 2
+	$(PYTHON) backend.py table

@@ -4,8 +4,9 @@
 """Corners of the mixer study and the kit model cards for each.
 
 The three specification corners are those of the mixer's limits file.
-The two crossings are the slow-cold and fast-hot points at low supply
-that REDPAL Architecture section 2.1 runs outside CI.
+The crossings that REDPAL Architecture section 2.1 runs outside CI are
+the slow-cold and fast-hot points at low supply, and the passives against
+the transistors, slow devices with low passives and fast ones with high.
 """
 
 import os
@@ -25,15 +26,17 @@ class Corner:
 
 
 CORNERS = {
-    "tt":       Corner("tt",      "tt", 1.80,  27, "nom"),
-    "ss_hot":   Corner("ss_hot",  "ss", 1.62,  85, "high"),
-    "ff_cold":  Corner("ff_cold", "ff", 1.98, -40, "low"),
-    "ss_cold":  Corner("ss_cold", "ss", 1.62, -40, "high"),
-    "ff_hot":   Corner("ff_hot",  "ff", 1.62,  85, "low"),
+    "tt":           Corner("tt",           "tt", 1.80,  27, "nom"),
+    "ss_hot":       Corner("ss_hot",       "ss", 1.62,  85, "high"),
+    "ff_cold":      Corner("ff_cold",      "ff", 1.98, -40, "low"),
+    "ss_cold":      Corner("ss_cold",      "ss", 1.62, -40, "high"),
+    "ff_hot":       Corner("ff_hot",       "ff", 1.62,  85, "low"),
+    "ss_hot_low":   Corner("ss_hot_low",   "ss", 1.62,  85, "low"),
+    "ff_cold_high": Corner("ff_cold_high", "ff", 1.98, -40, "high"),
 }
 
 SPECIFIED = ("tt", "ss_hot", "ff_cold")
-CROSSINGS = ("ss_cold", "ff_hot")
+CROSSINGS = ("ss_cold", "ff_hot", "ss_hot_low", "ff_cold_high")
 
 
 class CornerError(RuntimeError):

@@ -98,8 +98,8 @@ def tolerance_name(reltol):
 
 FAULT_NAMES = {"aux_half_width": "half"}
 
-def case_name(step, reltol, corner="tt", fault=None):
-    name = f"real_smooth_{step_name(step)}_{tolerance_name(reltol)}"
+def case_name(step, reltol, corner="tt", fault=None, tia="real"):
+    name = f"{tia}_smooth_{step_name(step)}_{tolerance_name(reltol)}"
     if corner != "tt":
         name += f"_{corner}"
     if fault:
@@ -124,10 +124,12 @@ class Setting:
 
 # Settings whose bands the study reads per core and corner, cheapest
 # first. The half-width fault runs at tt only, since it reruns the
-# guarantee row there.
+# guarantee row there. The 0.25 ns grid read the first core's IM3
+# products 2 to 8 dB above its tighter runs, and the core as drawn now
+# reads them near -95 dBc, so only the 0.1 ns grid is read.
 COARSE        = Setting(0.25e-9, 1e-4)
 FINE          = Setting(0.1e-9, 1e-4)
-BAND_SETTINGS = (COARSE, FINE)
+BAND_SETTINGS = (FINE,)
 BAND_PLAN     = ((("tt",      None),             BAND_SETTINGS),
                  (("ss_hot",  None),             BAND_SETTINGS),
                  (("ff_cold", None),             BAND_SETTINGS),
@@ -138,10 +140,14 @@ def band_plan():
     return [(corner, fault, setting) for (corner, fault), settings in BAND_PLAN
             for setting in settings]
 
-def band_cases(setting, corner, fault=None):
+def band_cases(setting, corner, fault=None, tia="real"):
     """Case name of each reading of a setting's band."""
-    return {reading: case_name(step, reltol, corner, fault)
+    return {reading: case_name(step, reltol, corner, fault, tia)
             for reading, (step, reltol) in setting.members().items()}
+
+# The ideal-TIA core's bands at the bench's setting, for the study of
+# the back end
+IDEAL_PLAN    = tuple((corner, FINE) for corner in ("tt", "ss_hot", "ff_cold"))
 
 def _cases():
     found = {"real_pulse_default": Case("pulse", 0.3e-9)}
@@ -168,6 +174,11 @@ def _cases():
         for reading, (step, reltol) in setting.members().items():
             found[case_name(step, reltol, corner, fault)] = Case(
                 "smooth", step, reltol, corner=corner, fault=fault)
+
+    for corner, setting in IDEAL_PLAN:
+        for reading, (step, reltol) in setting.members().items():
+            found[case_name(step, reltol, corner, tia="ideal")] = Case(
+                "smooth", step, reltol, tia="ideal", corner=corner)
 
     # one level 3 dB lower on each corner's bench grid
     found["real_smooth_33ps_1e-04_tt_m28"] = Case("smooth", 1e-9 / 30, 1e-4, pin=-28.0)
@@ -397,16 +408,17 @@ def grid_count(step):
     """Time points of a fixed grid of step (s) over the window, both ends in."""
     return round((STOP_S - SETTLE_S) / step) + 1
 
-def band_entry(setting, corner, fault):
+def band_entry(setting, corner, fault, tia="real"):
     """The five readings of a setting on one core and corner, or the names
     of the cases not yet finished."""
-    names = band_cases(setting, corner, fault)
+    names = band_cases(setting, corner, fault, tia)
     found = {reading: finished(name) for reading, name in names.items()}
     missing = [names[reading] for reading, each in found.items() if each is None]
     if missing:
         return None, missing
     folder = os.path.join(OUTPUT, names["own"])
-    entry = {"core": CORE_NAMES[fault], "corner": corner, "step": setting.step,
+    entry = {"core": CORE_NAMES[fault] if tia == "real" else f"{tia}_tia", "corner": corner,
+             "step": setting.step,
              "reltol": setting.reltol,
              "netlist": bands.netlist_digest(cells(CASES[names["own"]], folder)),
              "runs": names,

@@ -29,8 +29,10 @@ import numpy as np
 from corners import CORNERS, header
 from gm_fit import ROOT, Point, run, variant
 
+sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "benches"))
+import iip3_post  # noqa: E402
+
 OUTPUT    = os.path.join(ROOT, "build", "study")
-POST      = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3_post.py")
 DECK      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "gm_twotone.sp")
 STATES    = ("full", "half", "none")
 LEVELS    = (-25, -37)
@@ -234,15 +236,16 @@ def _two_tone_run(point, corner, folder, deck, levels):
     if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"two-tone run failed in {folder}; see run.log")
     figures = {"cpu_s": usage.ru_utime + usage.ru_stime}
+    bench = iip3_post.read_deck(DECK)
+    frequency_plan = iip3_post.plan(bench.lo, bench.tones)
     for level in levels:
         tag = f"m{-level}"
-        post = subprocess.run([sys.executable, POST, "--folder", folder, "--deck", DECK,
-                               "--trace", f"iip3_{tag}.dat", "--level", f"{level}"],
-                              capture_output=True, text=True)
-        if post.returncode != 0:
-            raise RuntimeError(f"iip3_post.py failed in {folder}: {post.stderr.strip()}")
-        for name, value in re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M):
-            figures.setdefault(name.replace("iip3_im3", f"iip3_{tag}"), []).append(float(value))
+        try:
+            readings = iip3_post.analyse(os.path.join(folder, f"iip3_{tag}.dat"), level,
+                                         frequency_plan, bench.window, iip3_post.PATHS)
+        except iip3_post.PostError as error:
+            raise RuntimeError(f"the two-tone reading failed in {folder}: {error}") from None
+        figures[f"iip3_{tag}_dbm"] = [reading.iip3_im3 for reading in readings]
     figures["iip3_dbm"] = [min(pair) for pair in zip(*(figures[f"iip3_m{-level}_dbm"]
                                                          for level in levels))]
     return figures
@@ -293,25 +296,41 @@ op
 .end
 """
 
-# Stack name, then its devices from the supply down
+# Stack name, then its devices from the supply down. A resistor counts
+# with its own drop.
 STACKS = {
-    "main":            ("XMP1", "XMN1"),
+    "main":            ("XMP1", "XMP9", "XMN9", "XMN1"),
     "NMOS auxiliary":  ("XMN5", "XMN3"),
     "PMOS auxiliary":  ("XMP3", "XMP5"),
-    "CMFB source":     ("XMP7",),
+    "CMFB source":     ("XMP7", "XMP9", "XMN9", "XMN1"),
     "CMFB amplifier":  ("XMC3", "XMC1", "XMB3"),
-    "NMOS bias":       ("XMQ1", "XMNR"),
-    "PMOS bias":       ("XMPR", "XMB5"),
+    "NMOS bias":       ("XMQ1", "XRCN", "XMNC", "XMNR"),
+    "PMOS bias":       ("XMPR", "XMPC", "XMB5"),
 }
 
-
-TRIODE = ("XMN3", "XMP3")
-DIODES = ("XMC3", "XMNR", "XMPR")
+TRIODE    = ("XMN3", "XMP3")
+DIODES    = ("XMC3", "XMPC")
+RESISTORS = {"XRCN": ("vcn", "vbn")}
+LOW_THRESHOLD = ("XMP9", "XMP10", "XMPC")
 
 
 def _model(name):
     kind = "pfet" if name.startswith(("XMP", "XMQ")) or name in ("XMC3", "XMC4") else "nfet"
-    return f"@m.x1.{name.lower()}.msky130_fd_pr__{kind}_01v8"
+    flavour = "_lvt" if name in LOW_THRESHOLD else ""
+    return f"@m.x1.{name.lower()}.msky130_fd_pr__{kind}_01v8{flavour}"
+
+
+def _probes(name):
+    if name in RESISTORS:
+        return [f"v(x1.{node})" for node in RESISTORS[name]]
+    return [f"{_model(name)}[vds]", f"{_model(name)}[vdsat]"]
+
+
+def _drop(name, values):
+    if name in RESISTORS:
+        first, second = (float(values[probe]) for probe in _probes(name))
+        return abs(first - second), None
+    return tuple(abs(float(values[probe])) for probe in _probes(name))
 
 
 def headroom(arguments):
@@ -323,8 +342,8 @@ def headroom(arguments):
             stream.write(header(CORNERS[corner]))
         with open(os.path.join(folder, "gm_stage.spice"), "w") as stream:
             stream.write(variant(Point(), fit=False))
-        names = [name for stack in STACKS.values() for name in stack]
-        prints = "\n".join(f"print {_model(name)}[vds] {_model(name)}[vdsat]" for name in names)
+        names = sorted({name for stack in STACKS.values() for name in stack})
+        prints = "\n".join(f"print {' '.join(_probes(name))}" for name in names)
         with open(os.path.join(folder, "op.sp"), "w") as stream:
             stream.write(OP_DECK.format(prints=prints))
         result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
@@ -333,15 +352,14 @@ def headroom(arguments):
             raise RuntimeError(f"operating point failed in {folder}")
 
         for stack, devices in STACKS.items():
-            drops = [abs(float(values[f"{_model(name)}[vds]"])) for name in devices]
-            saturation = [abs(float(values[f"{_model(name)}[vdsat]"])) for name in devices]
+            drops, saturation = zip(*(_drop(name, values) for name in devices))
 
-            # A diode needs its own drop, and so does an auxiliary device,
-            # which works below saturation on purpose
-            needs = [drop if name in TRIODE + DIODES else least
+            # A diode or a resistor needs its own drop, and so does an
+            # auxiliary device, which works below saturation on purpose
+            needs = [drop if name in TRIODE + DIODES or least is None else least
                      for name, drop, least in zip(devices, drops, saturation)]
             margins = {name: drop - least for name, drop, least in zip(devices, drops, saturation)
-                       if name not in TRIODE + DIODES}
+                       if name not in TRIODE + DIODES and least is not None}
             nearest = min(margins, key=margins.get)
             rows.append({"corner": corner, "stack": stack, "devices": " ".join(devices),
                          "drops_v": " + ".join(f"{drop:.3f}" for drop in drops),

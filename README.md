@@ -38,6 +38,7 @@ the table below.
 | `make unit` | pytest alone |
 | `make study` | the mixer's Gm stage study, outside CI, about three CPU hours, tables in `build/study/` |
 | `make floor` | the `iip3` bench's floor against its cost, the bands of its settings and the bypass lever on `conv` and `bw`, outside CI, about 24 CPU hours, tables in `build/study/`, the band table in `blocks/mixer/benches/iip3_bands.toml` and the design note |
+| `make backend` | the mixer core against the same core with ideal TIAs, one TIA alone, the quads' source resistance, the OTA's loop, the compression point and the conv bench at the crossings, outside CI, about 18 CPU hours, tables in `build/study/backend/` |
 | `make bench-library` | times `redpal` against the kit's Magic nfet generator on one unit, a 64 x 64 unit array and a 16-finger pair, outside CI, about 9 CPU seconds |
 
 ## 2. Tools the project needs

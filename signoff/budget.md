@@ -25,17 +25,21 @@ row is the gallery's `signoff run` in the eight-core run of section 3.
 | gallery sign-off | twelve primitives | none | DRC, LVS, extraction, four capacitance benches | not a rate | 0.4 |
 | `conv`, bypass | mixer_core | 3 | 15 us, 0.3 ns cap | 74 to 89 | 4.1 |
 | `bw`, bypass | mixer_core | 3 | 25 us, 0.3 ns cap | 136 to 153 | 7.2 |
-| `iip3` | mixer_core | 3 | 105 us on a 0.1 ns grid, 1.00 M points | 582, 541, 580 | 28.4 |
+| `iip3` | mixer_core | 3 | 105 us on a 0.1 ns grid, 1.00 M points | 793, 671, 829 | 38.2 |
 | `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | about 144 | 7.2 |
 | fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 142 | 7.1 |
-| fault `aux_half_width`, reruns `iip3_guarantee_tt` | mixer_core | `tt` | 105 us on a 0.1 ns grid | 581 | 9.7 |
+| fault `aux_half_width`, reruns `iip3_guarantee_tt` | mixer_core | `tt` | 105 us on a 0.1 ns grid | 750 | 12.5 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 65.6 |
+| total | | | | | 78.4 |
 
-The `iip3` corners are `tt`, `ss_hot` and `ff_cold` in that order. The
-`conv`, `bw` and `startup` rows keep the figures of the commits that last
-changed those decks. The mixer's run is counted at 63.7 CPU minutes, of
-which `iip3` and its fault take 38.1.
+The `iip3` corners are `tt`, `ss_hot` and `ff_cold` in that order, and
+their runs and the fault's are the band study's own runs of the core as
+drawn now, beside up to ten other runs (FM I/Q Passive Mixer Design Note,
+section 5.8). The cascoded Gm stage and the redesigned TIA cost about 1.4
+times the first core's rate on that grid. The `conv`, `bw` and `startup`
+rows keep the figures of the commits that last changed those decks. The
+mixer's run is counted at 76.5 CPU minutes, of which `iip3` and its fault
+take 50.7.
 
 ## 3. Measured runs
 
@@ -60,9 +64,10 @@ project.
 
 ## 4. Over the aim
 
-The mixer's run is counted at 63.7 and measured at 68.6 CPU minutes against
-the 60 it should take, so it misses by 3.7 counted and 8.6 measured. All of
-CI is counted at 65.6 and measured at 72.5 against 100. The `iip3` bench at
+The mixer's run is counted at 76.5 CPU minutes against the 60 it should
+take, so it misses by 16.5. All of CI is counted at 78.4 against 100. The
+measured runs of section 3 are of the first core, at 68.6 and 72.5 CPU
+minutes. The `iip3` bench at
 `tt` and its fault moved from the 1/30 ns grid to the 0.1 ns grid and saved
 about 32 CPU minutes. The outer corners moved from the 0.25 ns grid to the
 0.1 ns grid and cost about 10 CPU minutes more, because at `ff_cold` the
@@ -95,16 +100,16 @@ per us with the pulse gates and the divide-by-4's 10 CPU s per us, with
 | DAC `linearity` and `carry` | dac_top | 3 | mismatch samples and carry codes | not a rate | about 25 |
 | total | | | | | 49 to 56 |
 
-With them CI reaches 114 to 121 CPU minutes on the schematic, before any
+With them CI reaches 127 to 134 CPU minutes on the schematic, before any
 extraction, against 100. The extraction factor that the remaining minutes
-absorb is the 98.1 minutes left after pytest and the gallery over the 112 to
-119 minutes of simulation, 0.82 to 0.87, so no extraction factor fits and
-the schematic rates alone miss the budget by 14 to 21 CPU minutes.
+absorb is the 98.1 minutes left after pytest and the gallery over the 126
+to 133 minutes of simulation, 0.74 to 0.78, so no extraction factor fits
+and the schematic rates alone miss the budget by 27 to 34 CPU minutes.
 
-The second-round core has no band table of its own, so the budget keeps the
-1/30 ns cost at `tt` for it (DR-47). Its `iip3` run at `tt` and its fault
-are then counted at 1656 and 1573 CPU s, the first core's 1/30 ns runs of
-the band study, and its mixer's run at 98.1 CPU minutes on the schematic.
+The core as drawn now has its own band table, and its bench runs the 0.1
+ns grid at every corner, as counted in section 2. Its bands of 4.8 to 7.1
+dB leave the guarded rows 1.35 dB at worst, so no cheaper grid is open to
+it (FM I/Q Passive Mixer Design Note, section 5.8).
 
 The extracted rates of `mixer_core` and `mixer_top` are not measured. The
 pending row `plan:budget` stands until each bench is counted at its

@@ -3,8 +3,9 @@
 ## 1. Scope
 
 This note gives the hand calculations of the mixer, the schematic-level
-study of its Gm stage and the core's gain, start-up, bandwidth and IIP3 on
-the schematic. Every simulated figure stands beside its hand value
+study of its Gm stage, the core's gain, start-up, bandwidth and IIP3 on
+the schematic, and the redesign that takes the quads and TIAs out of the
+Gm stage's way (section 6). Every simulated figure stands beside its hand value
 and names the run that made it. The specification rows and corners are those
 of `signoff/mixer.limits.toml`, and the crossings are ss at 1.62 V and -40 C
 (`ss_cold`, passives high) and ff at 1.62 V and 85 C (`ff_hot`, passives
@@ -87,52 +88,58 @@ gates and about 24 fF of route, 94 fF in all, at 100 MHz from 1.8 V.
 
 | Part | Current (mA) | Source |
 |---|---|---|
-| Gm stage with its bias and CMFB | 0.64 | fit run at `tt`, section 3.5 |
-| two TIAs | 0.62 | 0.31 mA each at `tt` (section 4.3) |
+| Gm stage with its bias and CMFB | 0.58 | operating point at `tt`, section 6.1 |
+| two TIAs | 0.67 | 0.335 mA each at `tt`, section 4.3 |
 | LO quad gates | 0.07 | 4 x 94 fF x 1.8 V x 100 MHz |
 | LO buffers and divide-by-4 | 0.05 | buffers a third of the gate load, counter at 400 MHz |
 | bias distribution from `iref` | 0.04 | mirrors to the Gm stage and TIAs |
-| total | 1.42 | against 1.5 mA |
+| total | 1.41 | against 1.5 mA |
 
-At `ff_cold` the Gm stage draws 0.70 mA and each TIA 0.32 mA, which takes the
-total to about 1.50 mA with the LO and bias as at `tt`, with nothing left.
-The first budget gave each TIA the reference's 0.18 mA, but an OTA that drives
-7 kohm of Rf with enough loop gain at 100 kHz needed 110 uA a side in its
-second stage. The levers are the Gm stage's own bias, about 0.15 mA of its 0.64,
-and the TIA's second stage, and the pending row `plan:mixer:run:current_budget`
-holds them. The DCOC DACs are a block of their own and are not in this sum.
+At `ff_cold` the Gm stage draws 0.60 mA and each TIA 0.347 mA, which takes
+the total to about 1.45 mA with the LO and bias as at `tt`. That leaves
+0.05 mA under the row, 0.10 mA short of the 0.15 mA that the plan keeps.
+The first core drew 1.42 mA at `tt` and about 1.50 mA at `ff_cold`. Its Gm
+stage lost about 0.06 mA at `tt` and 0.10 mA at `ff_cold` when its main
+devices moved under cascodes, since their replicas now see the same low Vds
+(section 6.2). The TIAs gained 0.03 mA each for the level shift. The pending
+row `plan:mixer:run:current_budget` holds the shortfall, and the Gm stage's
+move toward the reference's 400 uA is the lever. The DCOC DACs are a block
+of their own and are not in this sum.
 
 ### 2.5 Headroom of every stack (DR-9)
 
 The NMOS and PMOS inputs are biased apart through their input capacitors, so
 no stack holds both gate-source drops. The table gives each stack at `ss_hot`
 and at the slow-cold crossing from the supply down. A saturated device needs
-its saturation voltage, a diode its own drop and an auxiliary device its own
-small drop. The spare is the supply less these needs, and the margin is the
-least drain-source voltage above saturation in the stack. The figures come
+its saturation voltage, a diode or a resistor its own drop and an auxiliary
+device its own small drop. The spare is the supply less these needs, and
+the margin is the least drain-source voltage above saturation in the stack. The figures come
 from the operating point of the Gm stage (`make -C blocks/mixer/study
 headroom`).
 
 | Corner | Stack | Devices | Drops (V) | Needed (V) | Spare (V) | Least margin (V) |
 |---|---|---|---|---|---|---|
-| `ss_hot` | main | Mp1, Mn1 | 0.806 + 0.809 | 0.329 | 1.291 | 0.622 (Mp1) |
-| `ss_hot` | NMOS auxiliary | Mn5, Mn3 | 0.715 + 0.097 | 0.154 | 1.466 | 0.658 (Mn5) |
-| `ss_hot` | PMOS auxiliary | Mp3, Mp5 | 0.080 + 0.728 | 0.144 | 1.476 | 0.664 (Mp5) |
-| `ss_hot` | CMFB source | Mp7 | 0.807 | 0.123 | 1.497 | 0.684 (Mp7) |
-| `ss_hot` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.722 + 0.462 + 0.434 | 1.066 | 0.554 | 0.211 (Mb3) |
-| `ss_hot` | NMOS bias | Mq1, Mnr | 0.731 + 0.885 | 1.006 | 0.614 | 0.610 (Mq1) |
-| `ss_hot` | PMOS bias | Mpr, Mb5 | 0.807 + 0.810 | 1.030 | 0.590 | 0.587 (Mb5) |
-| `ss_cold` | main | Mp1, Mn1 | 0.811 + 0.804 | 0.219 | 1.401 | 0.685 (Mp1) |
-| `ss_cold` | NMOS auxiliary | Mn5, Mn3 | 0.615 + 0.192 | 0.229 | 1.391 | 0.578 (Mn5) |
-| `ss_cold` | PMOS auxiliary | Mp3, Mp5 | 0.372 + 0.441 | 0.416 | 1.204 | 0.397 (Mp5) |
-| `ss_cold` | CMFB source | Mp7 | 0.812 | 0.097 | 1.523 | 0.715 (Mp7) |
-| `ss_cold` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.967 + 0.275 + 0.376 | 1.207 | 0.413 | 0.195 (Mc1) |
-| `ss_cold` | NMOS bias | Mq1, Mnr | 0.695 + 0.922 | 1.014 | 0.606 | 0.602 (Mq1) |
-| `ss_cold` | PMOS bias | Mpr, Mb5 | 1.029 + 0.588 | 1.188 | 0.432 | 0.429 (Mb5) |
+| `ss_hot` | main | Mp1, Mp9, Mn9, Mn1 | 0.307 + 0.500 + 0.359 + 0.446 | 0.711 | 0.909 | 0.119 (Mp1) |
+| `ss_hot` | NMOS auxiliary | Mn5, Mn3 | 0.712 + 0.097 | 0.154 | 1.466 | 0.655 (Mn5) |
+| `ss_hot` | PMOS auxiliary | Mp3, Mp5 | 0.080 + 0.730 | 0.144 | 1.476 | 0.666 (Mp5) |
+| `ss_hot` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.309 + 0.500 + 0.359 + 0.446 | 0.636 | 0.984 | 0.172 (Mn9) |
+| `ss_hot` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.721 + 0.463 + 0.434 | 1.065 | 0.555 | 0.211 (Mb3) |
+| `ss_hot` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.285 + 0.435 + 0.448 + 0.447 | 0.894 | 0.726 | 0.165 (Mq1) |
+| `ss_hot` | PMOS bias | Mpr, Mpc, Mb5 | 0.306 + 0.546 + 0.764 | 0.957 | 0.663 | 0.118 (Mpr) |
+| `ss_cold` | main | Mp1, Mp9, Mn9, Mn1 | 0.343 + 0.465 + 0.408 + 0.398 | 0.478 | 1.142 | 0.201 (Mp1) |
+| `ss_cold` | NMOS auxiliary | Mn5, Mn3 | 0.617 + 0.192 | 0.229 | 1.391 | 0.580 (Mn5) |
+| `ss_cold` | PMOS auxiliary | Mp3, Mp5 | 0.372 + 0.439 | 0.416 | 1.204 | 0.395 (Mp5) |
+| `ss_cold` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.345 + 0.465 + 0.408 + 0.398 | 0.409 | 1.211 | 0.273 (Mp7) |
+| `ss_cold` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.967 + 0.274 + 0.377 | 1.207 | 0.413 | 0.193 (Mc1) |
+| `ss_cold` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.306 + 0.370 + 0.540 + 0.399 | 0.681 | 0.939 | 0.216 (Mq1) |
+| `ss_cold` | PMOS bias | Mpr, Mpc, Mb5 | 0.351 + 0.734 + 0.531 | 1.036 | 0.584 | 0.209 (Mpr) |
 
-Every stack keeps at least 0.41 V to spare at the slow-cold crossing. The
-tightest is the CMFB amplifier, whose input sees (Vout + VDD)/2 rather than
-Vout for that reason (section 3.2). A shared input DC would have put the two
+Every stack keeps at least 0.41 V to spare at the slow-cold crossing, and
+every saturated device at least 0.118 V above its saturation voltage, Mpr
+and Mp1 at `ss_hot` being the nearest. The cascodes of section 6.2 raised
+the main stack's need at `ss_hot` from 0.329 to 0.711 V, and it keeps 0.909
+V to spare. The tightest stack is the CMFB amplifier, whose input sees
+(Vout + VDD)/2 rather than Vout for that reason (section 3.2). A shared input DC would have put the two
 gate-source drops of the main devices in one stack, 0.887 + 0.808 = 1.695 V
 at `ss_hot` and 0.923 + 1.030 = 1.953 V at `ss_cold`, both above the 1.62 V
 supply.
@@ -169,13 +176,15 @@ shift the threshold with the instance width.
 
 | Devices | Role | Finger W x m, L (um) | Bias at `tt` |
 |---|---|---|---|
-| Mn1-2 | main NMOS, saturation | 1 x 10, 0.15 | 250 uA from replica Mnr |
-| Mp1-2 | main PMOS, saturation | 5 x 7, 0.15 | 175 uA from replica Mpr |
+| Mn1-2 | main NMOS, saturation | 1 x 10, 0.15 | 223 uA from replica Mnr |
+| Mp1-2 | main PMOS, saturation | 5 x 7, 0.15 | 177 uA from replica Mpr |
+| Mn9-10 | NMOS cascodes | 3 x 10, 0.5 | gate 0.4 V above vbn, across XRCN |
+| Mp9-10 | PMOS cascodes, pfet_01v8_lvt | 5 x 18, 0.35 | gate shared with replica Mpr |
 | Mn3-4 | auxiliary NMOS, near threshold | 1 x 8, 0.15 | gate from replica Mng at 1.25 uA/um |
 | Mp3-4 | auxiliary PMOS, near threshold | 5 x 2, 0.15 | gate from replica Mpg at 0.25 uA/um |
 | Mn5-6 | NMOS limiters of the auxiliary Vds | 1 x 8, 0.15 | gate from replica stack Mna, Mnl |
 | Mp5-6 | PMOS limiters of the auxiliary Vds | 5 x 2, 0.15 | gate from replica stack Mpa, Mpl |
-| Mp7-8 | CMFB current sources | 5 x 6, 0.15 | 55 uA, gate from the CMFB amplifier |
+| Mp7-8 | CMFB current sources, under Mp9-10 | 5 x 6, 0.15 | 57 uA, gate from the CMFB amplifier |
 
 Every gate is AC coupled from its input through 2 pF of cap_mim_m3_1 (31.5 x
 31.5 um) and biased through 100 kohm of res_high_po (0.35 x 99 um), so each
@@ -189,7 +198,15 @@ layout must plan for.
 All bias comes from `iref` through NMOS mirror fingers of W 1 um, L 1 um and
 PMOS mirror fingers of W 5 um, L 0.35 um, 5 uA each. The main NMOS current is
 ten times that of its one-finger replica, and the main PMOS current seven
-times its own. The replicas of the auxiliary branches are one gate replica and
+times its own. Each replica sits under a replica of its cascode, so it sees
+the main device's Vds. The replica current of the NMOS side flows through
+XRCN, 16 kohm of res_high_po, which sets the NMOS cascode gate 0.4 V above
+the main gates' bias vbn. The PMOS cascodes are pfet_01v8_lvt devices whose
+gates share vbp with the replica. Their threshold lies about 0.35 V under
+that of the main pfet_01v8 devices, and that difference is the main PMOS
+Vsd. A pfet_01v8 cascode of L 0.25 to 0.5 um needed about 1.2 V of Vsg at
+the slow-cold crossing, which left its gate bias at 0.1 V and its NMOS
+current sink in triode. The replicas of the auxiliary branches are one gate replica and
 one limiter replica per side. The limiter replica runs at half the gate
 replica's density, so the auxiliary device carries half its saturated current
 and its Vds stays low while the limiter keeps it there.
@@ -198,9 +215,10 @@ The CMFB amplifier is a five-transistor stage whose output drives the gates
 of Mp7-8 only. A first version drove the PMOS input gates instead, and the
 DC fit then took the amplifier's correction of even-order current as a
 third-order term of the signal devices, so it was dropped. The sense network
-is eight equal res_high_po units of 50 kohm. Two sense the outputs, two pull
-the sense node to VDD, so the amplifier sees (Vout + VDD)/2, and four divide
-VDD to 0.75 VDD as the reference. This keeps the NMOS input pair's tail in
+is eight res_high_po units. Two of 100 kohm sense the outputs and two of 100
+kohm pull the sense node to VDD, so the amplifier sees (Vout + VDD)/2, and
+four of 50 kohm divide VDD to 0.75 VDD as the reference. The first stage
+sensed through 50 kohm, which loaded each output as much as its devices did. This keeps the NMOS input pair's tail in
 saturation at 1.62 V. Mp7-8 run at the density of the amplifier's diode load,
 so the output sits at VDD/2 without systematic offset. A 10 uA step of common
 mode current at each output moved the output by 2.5 mV at `tt` and settled
@@ -208,6 +226,11 @@ within 100 ns, a one-off transient run that is not part of the study's
 Makefile.
 
 ### 3.3 Where the auxiliary devices work
+
+Sections 3.3 to 3.6 give the study of the first stage, which had no
+cascodes and 50 kohm sense units. Their tables were not run again on the
+stage as drawn now. The sizing of the auxiliary devices on the whole core
+will replace them, and until then they stand as the first stage's record.
 
 The reference biases its auxiliary devices in deep triode for a positive
 gm''. The kit's models give no such term there. The table gives the
@@ -404,28 +427,39 @@ a low-threshold PMOS input pair (pfet_01v8_lvt, L 1 um), because the input
 common mode sits near 0.5 V and a pfet_01v8 of L 1 um needs about 1.26 V of
 Vsg at the slow-cold crossing, which a 1.62 V supply cannot hold. The
 first-stage loads are NMOS of L 1 um whose common mode two 100 kohm resistors
-hold, and the second stage mirrors them at five times their current. The
-table gives its currents and its loop at `tt`, from one-off operating point
-and AC runs outside the Makefile.
+hold. The second stage mirrors them at four times their current and half
+their density, and a 4 pF Miller capacitor with a 2 kohm zero resistor
+compensates it. The table gives its currents and its loop at `tt`, from the
+operating point and AC runs of section 6.1.
 
 | Part | Value |
 |---|---|
-| first stage | 40 uA tail, 20 uA a side |
-| second stage | 110 uA a side from the PMOS sources, about 90 uA in the mirror and 25 uA in the CMFB sink |
+| first stage | 36 uA tail, 18 uA a side |
+| second stage | 130 uA a side from the PMOS sources, 73 uA in the mirror, 17 uA in the CMFB sink and 39 uA through Rf to the level-shift sink |
 | CMFB amplifier and references | 10 uA each |
-| total, each TIA | 308 uA at `tt`, 320 uA at `ff_cold` |
-| open-loop gain | 48 dB at 1 kHz, 33 dB at 100 kHz, unity near 4.8 MHz |
+| total, each TIA | 335 uA at `tt`, 347 uA at `ff_cold` |
+| loop gain in place | 36.7 dB at 100 kHz and 32.8 dB at 160 kHz with the quads' Rs, unity at 5.4 MHz, 79 degrees of phase margin |
 
-The output common mode is held at 10 uA times 50 kohm, 0.52 V at `tt`, by a
-PMOS-input CMFB amplifier that drives NMOS sinks at the outputs. Those sinks
-are the start-up path (DR-20). With the outputs at VDD, Rf pulls the inputs to
-VDD and the PMOS pair turns off, but the CMFB amplifier then sees a high
-common mode and turns the sinks fully on, which pulls the outputs and, through
-Rf, the inputs back down until the pair conducts. A CMFB on the output PMOS
-sources instead can only lower the pull-up, and that version stayed latched
-at the slow-cold crossing for 20 us in a one-off run. The planted fault
-`tia_no_startup` is that version, and the `startup` bench catches it (section
-4.5).
+Each TIA input carries a 40 uA NMOS sink of L 3 um, so 40 uA flows through
+each Rf from the output to the input. The outputs therefore sit 0.28 V
+above the inputs, and the CMFB holds them at 10 uA times 78 kohm, 0.77 V at
+`tt`, with the inputs near 0.5 V. By hand their noise current, about
+1.6 pA/rtHz each, equals that of Rf and is under a quarter of the Gm
+stage's output noise current. The output stage's
+common mode is held by a PMOS-input CMFB amplifier that drives NMOS sinks at
+the outputs.
+
+The TIA has two start-up paths (DR-20). With the outputs at VDD, Rf pulls
+the inputs toward VDD and the PMOS pair turns off. The CMFB amplifier then
+sees a high common mode and turns the output sinks fully on, which pulls the
+outputs and, through Rf, the inputs back down until the pair conducts. The
+level-shift sinks draw 80 uA from the outputs through Rf as well, so the
+outputs fall even where the CMFB stays off. The first TIA had the CMFB path
+alone, and a CMFB on the output PMOS sources instead stayed latched at the
+slow-cold crossing for 20 us in a one-off run. With the level-shift sinks in
+place that single change no longer latches, and the `startup` bench read
+4.3 mV at worst with it, so the planted fault `tia_no_startup` now removes
+both paths (section 6.6).
 
 ### 4.4 Results on the schematic
 
@@ -435,20 +469,24 @@ its margin to the limit.
 
 | Row | Limit | `tt` | `ss_hot` | `ff_cold` | Margin |
 |---|---|---|---|---|---|
-| gain, I and Q (dB) | at least 18 | 21.47, 21.54 | 20.85, 20.92 | 22.18, 22.25 | 2.85 dB |
-| iq_imbalance, stretch (dB) | at most 0.2 | 0.067 | 0.068 | 0.067 | 0.132 dB |
-| iq_order (deg) | 85 to 95 | 89.98 | 89.98 | 89.98 | 4.98 deg |
-| startup, worst case (mV) | at most 25 | 3.93 | 4.16 | 3.33 | 20.8 mV |
+| gain, I and Q (dB) | at least 18 | 20.67, 20.73 | 20.48, 20.55 | 20.65, 20.72 | 2.48 dB |
+| iq_imbalance, stretch (dB) | at most 0.2 | 0.068 | 0.078 | 0.069 | 0.122 dB |
+| iq_order (deg) | 85 to 95 | 89.98 | 90.01 | 90.00 | 4.98 deg |
+| startup, worst case (mV) | at most 25 | 3.16 | 4.25 | 1.12 | 20.75 mV |
 
 The imbalance comes from the 25 ps on-time difference alone, since no mismatch
 is simulated, and sin(pi D) predicts 0.069 dB for duties of 24.675 and 24.925
 %. The three start-up cases settle to the same steady state within 1000 LO
-periods, so each path reads one value three times.
+periods, so each path reads one value three times. The first core read
+21.47 dB of gain at `tt` and 20.85 dB at `ss_hot` before the redesign of
+section 6.
 
-The hand formula of section 2.1 gives 22.6 dB at `tt` for the fitted Gm of
-2.137 mS and Rf of 7.0 kohm, and the schematic reads 21.47 dB on the I path,
-1.1 dB lower. The duty of 24.68 % instead of 25 % takes 0.07 dB of it, and the
-rest goes to the switches, Cc, the OTA's finite gain and the CMFB sense
+The hand formula of section 2.1 takes Gm as half the sum of the main
+devices' gm at the operating point, 1.955 mS at `tt`, 1.665 mS at `ss_hot`
+and 2.355 mS at `ff_cold`. With each corner's Rf it gives 21.8 dB at all
+three, and the schematic reads 1.1 to 1.35 dB lower on the I path. The duty
+of 24.68 % instead of 25 % takes 0.07 dB of it, and the rest goes to the
+switches, Cc, the auxiliary devices, the OTA's finite gain and the CMFB sense
 resistors. The comparison holds the gain within 2 dB of the hand value, which
 catches a factor of 2 in current or voltage gain (6 dB).
 
@@ -509,42 +547,46 @@ beside the pole 1/(2 pi Rf Cf) of section 2.2 at each corner's Rf and Cf.
 
 | Corner | Hand pole (kHz) | I (kHz) | Q (kHz) | Read over hand |
 |---|---|---|---|---|
-| `tt` | 455 | 408.2 | 408.1 | 0.90 |
-| `ss_hot` | 347 | 328.3 | 328.9 | 0.95 |
-| `ff_cold` | 615 | 517.9 | 517.3 | 0.84 |
+| `tt` | 455 | 469.3 | 470.6 | 1.03 |
+| `ss_hot` | 347 | 363.9 | 362.9 | 1.05 |
+| `ff_cold` | 615 | 628.6 | 627.5 | 1.02 |
 
-The row asks for 300 kHz, so the margin is 28.3 kHz at `ss_hot`. The core
-reads 5 to 16 % below the Rf Cf pole. The input network of the TIA and the
-OTA's finite gain-bandwidth lower it, but no run has separated the two. The
-0.3 ns step cap read 328.23 kHz at `ss_hot` against 328.36 kHz at 0.1 ns, in
-a one-off run of the bench's own folder.
+The row asks for 300 kHz, so the margin is 62.9 kHz at `ss_hot`. The core
+reads 2 to 5 % above the Rf Cf pole. The first core read 5 to 16 % below
+it, 328.3 kHz at worst at `ss_hot`, with 3 to 7 times less OTA loop gain in
+place (section 6.1). No run has separated what remains, the kit's Rf and Cf
+against their hand values and the OTA's finite gain-bandwidth. On the first
+core a one-off run of the bench's own folder read 328.23 kHz at `ss_hot`
+with the 0.3 ns step cap against 328.36 kHz at 0.1 ns.
 
 ### 5.3 IIP3
 
-The table gives the figures of the `iip3` bench at each corner, from `signoff
-run signoff/mixer.toml` on the schematic of `mixer_core`, in `.ci/run` on a
-fresh clone of commit f2f4ba4, the first of this change, on eight cores.
-Every corner runs the 0.1 ns grid at reltol 1e-4 (section 5.8). The band
-column gives the larger band of the two paths at that setting, from IM3
-alone and with the bound, and the guarded columns each figure less its own
-path's band. The IM3 and IM5 columns
-give the stronger product of each kind over both paths, in dBc of the input
-tone.
+The table gives the figures of the `iip3` bench at each corner on the core
+as drawn now. They are the own readings of the band table of section 5.8,
+which `signoff run signoff/mixer.toml` repeats on the same netlist and
+setting in `.ci/run`. Every corner runs the 0.1 ns grid at reltol 1e-4. The
+band column gives the larger band of the two paths, from IM3 alone and with
+the bound, and the guarded columns each figure less its own path's band.
+The IM3 and IM5 columns give the stronger product of each kind over both
+paths, in dBc of the input tone.
 
 | Corner | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | Band IM3, bound (dB) | `iip3_guarded_dbm` I, Q (dBm) | `iip3_im3_guarded_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
 |---|---|---|---|---|---|---|---|---|
-| `tt` | 8.856, 8.856 | 12.339, 12.329 | 0.586, 2.652 | 6.217, 6.204 | 11.753, 11.743 | -74.7 | -86.9 | 0.409, 0.409 |
-| `ss_hot` | 5.503, 5.513 | 8.260, 8.272 | 3.116, 3.257 | 2.246, 2.310 | 5.144, 5.181 | -66.5 | -81.5 | 0.378, 0.378 |
-| `ff_cold` | 9.476, 9.457 | 11.703, 11.693 | 0.336, 1.446 | 8.030, 8.038 | 11.367, 11.364 | -73.4 | -90.8 | 0.447, 0.447 |
+| `tt` | 13.27, 13.24 | 22.62, 22.52 | 7.05, 3.28 | 9.99, 10.06 | 15.57, 15.57 | -95.0 | -91.5 | 0.384, 0.383 |
+| `ss_hot` | 15.32, 14.97 | 18.70, 18.78 | 6.59, 7.12 | 8.20, 8.20 | 12.21, 12.19 | -87.4 | -98.6 | 0.375, 0.375 |
+| `ff_cold` | 11.29, 11.30 | 14.56, 14.55 | 4.89, 6.95 | 4.35, 4.42 | 9.67, 9.75 | -79.1 | -91.9 | 0.390, 0.389 |
 
-The specification's `iip3` row of +3 dBm holds on `iip3_dbm` at every corner,
-with 2.50 dB to spare at `ss_hot`. Held at the limit plus the band, the
-`iip3_guarded` row misses at `ss_hot` by 0.75 dB and holds at `tt` and
-`ff_cold`. The guarantee row at `tt` holds on `iip3_im3_guarded_dbm` with
-8.74 dB to spare. Each reading equals the band table's own reading of its
-corner to the printed digit. The peak differential swing of 0.38 to
-0.45 V is what the TIA outputs near 0.5 V must carry (REDPAL Architecture,
-section 5.3).
+The specification's `iip3` row of +3 dBm holds on `iip3_dbm` at every
+corner, with 8.29 dB to spare at `ff_cold`. Held at the limit plus the
+band, the `iip3_guarded` row holds at every corner, by 1.35 dB at
+`ff_cold`, and the guarantee row at `tt` holds on `iip3_im3_guarded_dbm`
+by 12.57 dB. The bands are 5 to 7 dB, against 0.3 to 3.3 dB on the first
+core, because the 0.1 ns grid now reads the core 6.5 to 7 dB above the
+finer grids at `tt` and `ss_hot` (section 6.3). The first core read
+`iip3_dbm` +8.86, +5.50 and +9.46 dBm and `iip3_im3_dbm` +12.33, +8.26
+and +11.70 dBm at `tt`, `ss_hot` and `ff_cold` on the same setting. The
+peak differential swing of 0.38 to 0.39 V is what the TIA outputs near
+0.77 V carry (REDPAL Architecture, section 5.3).
 
 ### 5.4 The floor against the cost at `tt`
 
@@ -736,15 +778,15 @@ below both. The miss stands in `signoff/pending` as
 
 The planted fault `aux_half_width` halves the width of every finger of Mn3-4
 and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt` on the bench's
-0.1 ns grid. With the fault the core reads `iip3_im3_dbm` +12.03 dBm with a
-band of 0.48 dB, against +12.33 dBm with a band of 0.59 dB intact (section
-5.8), so the fault is not caught. The auxiliary devices move the core's IIP3
-by less than twice the band because the quads and TIAs set it (DR-32), and
-a stage drawn at the null would still leave IM3 under the floor of this
-setting (DR-42). The fault stays in `signoff/mixer.toml` and is listed in
-`signoff/pending` with these figures. On the 1/30 ns grid that the bench
-ran before, the fault read +12.45 dBm against +12.86 dBm intact (study case
-`real_smooth_33ps_1e-04_half` of section 5.4).
+0.1 ns grid. With the fault the core as drawn now reads `iip3_im3_dbm`
++19.55 dBm with a band of 5.20 dB, against +22.52 dBm with a band of 7.05 dB
+intact (section 5.8), so the fault is not caught. The drop of 3.0 dB lies
+well under twice the larger band, 14.1 dB. On the 1/90 ns grid alone the
+fault read +14.64 dBm against +15.96 dBm intact, a drop of 1.3 dB, now that
+the Gm stage sets the core's IIP3 (section 6.3). The fault stays in
+`signoff/mixer.toml` and is listed in `signoff/pending` with these figures.
+On the first core it read +12.03 dBm against +12.33 dBm intact on the 0.1
+ns grid.
 
 `signoff/budget.md` counts every run of CI with its CPU time.
 
@@ -794,72 +836,50 @@ The readings ran on these netlists of `mixer_core`, named by the digest that `ba
 
 | Core | Netlist digest |
 |---|---|
-| aux_half_width | `89051714d82c92d2` |
-| intact | `54a215e82b70c2ec` |
+| aux_half_width | `4c38a11ce3dc4e59` |
+| intact | `12b0343a0a91d0eb` |
 
 The table gives `iip3_im3_dbm`, from IM3 alone, in dBm, per corner, core, setting and path.
 
 | Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.25 ns at reltol 1e-4 | if_i | +11.22 | +11.83 | +12.68 | +11.21 | +13.99 | 2.78 | +8.44 |
-| `tt` | intact | 0.25 ns at reltol 1e-4 | if_q | +11.31 | +11.88 | +12.68 | +11.27 | +16.09 | 4.81 | +6.50 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +12.34 | +12.86 | +12.42 | +12.28 | +12.43 | 0.59 | +11.75 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +12.33 | +12.86 | +12.42 | +12.27 | +12.43 | 0.59 | +11.74 |
-| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_i | +8.97 | +10.97 | +11.34 | +9.29 | +7.10 | 4.24 | +4.73 |
-| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_q | +9.05 | +10.97 | +11.33 | +9.37 | +7.08 | 4.25 | +4.81 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_i | +8.26 | +11.15 | +11.34 | +8.22 | +10.18 | 3.12 | +5.14 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_q | +8.27 | +11.13 | +11.32 | +8.23 | +10.17 | 3.09 | +5.18 |
-| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_i | +7.72 | +9.77 | +11.05 | +10.90 | +11.39 | 3.67 | +4.05 |
-| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_q | +7.83 | +9.71 | +11.05 | +10.94 | +11.43 | 3.60 | +4.22 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +11.70 | +11.41 | +11.50 | +11.61 | +11.37 | 0.34 | +11.37 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +11.69 | +11.40 | +11.49 | +11.60 | +11.36 | 0.33 | +11.36 |
-| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_i | +10.97 | +11.52 | +12.45 | +10.90 | +10.89 | 1.56 | +9.41 |
-| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_q | +11.04 | +11.56 | +12.45 | +10.96 | +10.35 | 2.10 | +8.93 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +12.04 | +12.46 | +12.18 | +11.98 | +12.05 | 0.48 | +11.56 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +12.03 | +12.45 | +12.18 | +11.97 | +12.05 | 0.48 | +11.55 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +22.62 | +15.99 | +15.96 | +22.27 | +15.57 | 7.05 | +15.57 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +22.52 | +15.91 | +15.90 | +22.25 | +15.57 | 6.95 | +15.57 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +18.70 | +12.21 | +12.24 | +17.55 | +13.13 | 6.49 | +12.21 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +18.78 | +12.19 | +12.22 | +17.57 | +13.13 | 6.59 | +12.19 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +14.56 | +15.28 | +16.00 | +14.49 | +11.11 | 4.89 | +9.67 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +14.55 | +15.28 | +15.90 | +14.49 | +11.10 | 4.80 | +9.75 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +19.58 | +14.65 | +14.64 | +19.47 | +14.38 | 5.20 | +14.38 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +19.55 | +14.59 | +14.59 | +19.43 | +14.38 | 5.17 | +14.38 |
 
 The table gives `iip3_dbm`, with the fifth-order bound, in dBm, per corner, core, setting and path.
 
 | Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.25 ns at reltol 1e-4 | if_i | +9.57 | +9.31 | +10.66 | +10.35 | +8.88 | 1.79 | +7.79 |
-| `tt` | intact | 0.25 ns at reltol 1e-4 | if_q | +9.69 | +9.12 | +10.66 | +10.38 | +9.91 | 1.53 | +8.16 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +8.86 | +10.70 | +10.59 | +8.85 | +11.49 | 2.64 | +6.22 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +8.86 | +10.68 | +10.58 | +8.84 | +11.49 | 2.65 | +6.20 |
-| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_i | +6.07 | +7.91 | +8.56 | +7.66 | +4.04 | 4.51 | +1.56 |
-| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | if_q | +6.08 | +7.88 | +8.53 | +7.58 | +3.91 | 4.62 | +1.46 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_i | +5.50 | +8.32 | +8.58 | +5.33 | +7.59 | 3.26 | +2.25 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | if_q | +5.51 | +8.26 | +8.53 | +5.32 | +7.51 | 3.20 | +2.31 |
-| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_i | +4.24 | +8.48 | +10.34 | +10.37 | +10.98 | 6.75 | -2.51 |
-| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | if_q | +4.66 | +8.39 | +10.33 | +10.41 | +11.01 | 6.35 | -1.70 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +9.48 | +10.81 | +10.56 | +9.58 | +9.37 | 1.45 | +8.03 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +9.46 | +10.80 | +10.55 | +9.59 | +9.38 | 1.42 | +8.04 |
-| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_i | +9.46 | +9.13 | +10.54 | +10.07 | +10.06 | 1.41 | +8.05 |
-| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | if_q | +9.48 | +8.97 | +10.54 | +10.03 | +8.11 | 2.43 | +7.05 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +8.71 | +10.46 | +10.45 | +8.71 | +11.22 | 2.51 | +6.19 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +8.69 | +10.44 | +10.43 | +8.71 | +11.22 | 2.53 | +6.16 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +13.27 | +14.52 | +15.43 | +13.08 | +12.14 | 3.28 | +9.99 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +13.24 | +14.49 | +15.36 | +13.10 | +12.19 | 3.17 | +10.06 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +15.32 | +10.58 | +10.51 | +14.53 | +8.20 | 7.12 | +8.20 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +14.97 | +10.57 | +10.48 | +14.43 | +8.20 | 6.76 | +8.20 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +11.29 | +13.60 | +15.13 | +11.23 | +8.19 | 6.95 | +4.35 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +11.30 | +13.59 | +15.03 | +11.24 | +8.15 | 6.88 | +4.42 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +13.07 | +13.53 | +14.16 | +12.62 | +11.65 | 2.50 | +10.57 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +13.07 | +13.50 | +14.12 | +12.61 | +11.68 | 2.43 | +10.63 |
 
 The table gives the run of each reading, the floor study case of that name, with its CPU seconds and its time points beyond the grid's count.
 
 | Corner | Core | Setting | own | step/3 | step/9 | reltol/3 | reltol/9 |
 |---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04`, 244 s, +0 | `real_smooth_83ps_1e-04`, 727 s, +0 | `real_smooth_28ps_1e-04`, 2047 s, +0 | `real_smooth_250ps_3.3e-05`, 250 s, +0 | `real_smooth_250ps_1.1e-05`, 261 s, +0 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04`, 582 s, +0 | `real_smooth_33ps_1e-04`, 1656 s, +0 | `real_smooth_11ps_1e-04`, 4972 s, +0 | `real_smooth_100ps_3.3e-05`, 603 s, +0 | `real_smooth_100ps_1.1e-05`, 596 s, +0 |
-| `ss_hot` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_ss_hot`, 254 s, +0 | `real_smooth_83ps_1e-04_ss_hot`, 737 s, +0 | `real_smooth_28ps_1e-04_ss_hot`, 2074 s, +0 | `real_smooth_250ps_3.3e-05_ss_hot`, 264 s, +0 | `real_smooth_250ps_1.1e-05_ss_hot`, 280 s, +0 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ss_hot`, 541 s, +0 | `real_smooth_33ps_1e-04_ss_hot`, 1600 s, +0 | `real_smooth_11ps_1e-04_ss_hot`, 4902 s, +0 | `real_smooth_100ps_3.3e-05_ss_hot`, 692 s, +0 | `real_smooth_100ps_1.1e-05_ss_hot`, 578 s, +0 |
-| `ff_cold` | intact | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_ff_cold`, 266 s, +0 | `real_smooth_83ps_1e-04_ff_cold`, 664 s, +0 | `real_smooth_28ps_1e-04_ff_cold`, 1935 s, +0 | `real_smooth_250ps_3.3e-05_ff_cold`, 274 s, +0 | `real_smooth_250ps_1.1e-05_ff_cold`, 289 s, +0 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold`, 580 s, +0 | `real_smooth_33ps_1e-04_ff_cold`, 1452 s, +0 | `real_smooth_11ps_1e-04_ff_cold`, 4487 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold`, 745 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold`, 646 s, +0 |
-| `tt` | aux_half_width | 0.25 ns at reltol 1e-4 | `real_smooth_250ps_1e-04_half`, 245 s, +0 | `real_smooth_83ps_1e-04_half`, 729 s, +0 | `real_smooth_28ps_1e-04_half`, 2044 s, +0 | `real_smooth_250ps_3.3e-05_half`, 254 s, +0 | `real_smooth_250ps_1.1e-05_half`, 257 s, +0 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_half`, 581 s, +0 | `real_smooth_33ps_1e-04_half`, 1573 s, +0 | `real_smooth_11ps_1e-04_half`, 4946 s, +0 | `real_smooth_100ps_3.3e-05_half`, 607 s, +0 | `real_smooth_100ps_1.1e-05_half`, 603 s, +0 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04`, 793 s, +0 | `real_smooth_33ps_1e-04`, 1987 s, +0 | `real_smooth_11ps_1e-04`, 6554 s, +0 | `real_smooth_100ps_3.3e-05`, 813 s, +0 | `real_smooth_100ps_1.1e-05`, 819 s, +0 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ss_hot`, 671 s, +0 | `real_smooth_33ps_1e-04_ss_hot`, 2070 s, +0 | `real_smooth_11ps_1e-04_ss_hot`, 6703 s, +0 | `real_smooth_100ps_3.3e-05_ss_hot`, 732 s, +0 | `real_smooth_100ps_1.1e-05_ss_hot`, 806 s, +0 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold`, 829 s, +0 | `real_smooth_33ps_1e-04_ff_cold`, 2034 s, +0 | `real_smooth_11ps_1e-04_ff_cold`, 6427 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold`, 839 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold`, 831 s, +0 |
+| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_half`, 750 s, +0 | `real_smooth_33ps_1e-04_half`, 2020 s, +0 | `real_smooth_11ps_1e-04_half`, 6619 s, +0 | `real_smooth_100ps_3.3e-05_half`, 778 s, +0 | `real_smooth_100ps_1.1e-05_half`, 808 s, +0 |
 
 The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each setting against twice the larger band of the two cores (DR-46).
 
 | Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band | Counts |
 |---|---|---|---|---|---|---|---|---|
-| 0.25 ns at reltol 1e-4 | if_i | +11.22 | 2.78 | +10.97 | 1.56 | +0.25 | 5.56 | no |
-| 0.25 ns at reltol 1e-4 | if_q | +11.31 | 4.81 | +11.04 | 2.10 | +0.27 | 9.62 | no |
-| 0.1 ns at reltol 1e-4 | if_i | +12.34 | 0.59 | +12.04 | 0.48 | +0.30 | 1.17 | no |
-| 0.1 ns at reltol 1e-4 | if_q | +12.33 | 0.59 | +12.03 | 0.48 | +0.30 | 1.17 | no |
+| 0.1 ns at reltol 1e-4 | if_i | +22.62 | 7.05 | +19.58 | 5.20 | +3.04 | 14.11 | no |
+| 0.1 ns at reltol 1e-4 | if_q | +22.52 | 6.95 | +19.55 | 5.17 | +2.97 | 13.90 | no |
 <!-- band table ends -->
 
 The table command takes at each corner the cheapest setting whose guarded
@@ -869,33 +889,292 @@ of the intact and faulted cores below the intact reading, so that a catch
 would be the circuit's (DR-46). The bench's setting at each corner follows
 from the tables above.
 
-1. At `tt` the 0.25 ns grid clears both rows, but its band of 4.81 dB on the
-   Q path puts twice the band 9.62 dB under the intact +11.31 dBm, below the
-   guarantee's +3 dBm. The 0.1 ns grid reads a band of 0.59 dB from IM3
-   alone and 2.65 dB with the bound, and the bench runs it.
-2. At `ff_cold` the 0.25 ns grid reads `iip3_dbm` +4.24 dBm against 8.39 to
-   11.01 dBm on its four tighter runs, a band of 6.75 dB. The 0.1 ns grid reads a
-   band of 1.45 dB, clears the row by 5.03 dB, and the bench runs it.
-3. At `ss_hot` no setting read clears the `iip3_guarded` row. The bench's
-   own reading on the 0.1 ns grid, +5.50 dBm, lies under the 8.26 to 8.58 dBm
-   of the tighter grids, and less its band of 3.26 dB it reads +2.25 dBm.
-   The 0.25 ns grid reads +1.46 dBm. The bench runs the 0.1 ns grid, whose
-   band is the smaller, and the miss stands in `signoff/pending` as
-   `mixer:spec:iip3_guarded/schematic`.
+The study reads only the 0.1 ns grid on the core as drawn now. On the
+first core the 0.25 ns grid read bands of 1.4 to 6.8 dB and never cleared
+a row that the 0.1 ns grid missed, and it cannot resolve IM3 near -95 dBc.
+At every corner the 0.1 ns grid clears every row at the limit plus its
+band, by 1.35 dB at worst, on `iip3_dbm` at `ff_cold`. At `tt` it leaves
+the guarantee row twice the larger band of the intact and faulted cores,
+14.1 dB, under the intact +22.52 dBm, 5.4 dB above the row's +3 dBm.
 
 The bench therefore runs one setting, the 0.1 ns grid at reltol 1e-4, at
 every corner. `tests/test_bands.py` compares it with the choice of the band
 table and the table's digests with the netlists built now.
 
-At the bench's setting the half-width fault drops `iip3_im3_dbm` by 0.30 dB,
-against twice the larger band of 1.17 dB, so the floor swallows the drop and
-no catch in CI would count. The Gm stage's own two-tone IIP3 rose from +20.9
-to +24.9 dBm at half width at `tt` (section 3.5), so the core's drop is not
-the Gm stage's either. The fault stays on the guarantee row, and the row on
-the Gm stage's own two-tone IIP3 to which REDPAL Architecture, section 8,
-then moves it is not written yet.
+At the bench's setting the half-width fault drops `iip3_im3_dbm` by 3.0 dB,
+against twice the larger band of 14.1 dB, so the floor swallows the drop
+and no catch in CI would count. The fault stays on the guarantee row, and
+the row on the Gm stage's own two-tone IIP3 to which REDPAL Architecture,
+section 8, then moves it is not written yet.
 
-The band study ran 40 cases for 47036 CPU s, one thread each, with up to
-ten runs on eight cores. A run of the bench's setting took 541 to 582 CPU s
-at the three corners and on the faulted core, against 1452 to 1656 CPU s on
+The band study of the core as drawn now ran 20 cases for 43883 CPU s, one
+thread each, with up to eleven runs on eight cores. A run of the bench's
+setting took 671 to 829 CPU s at the three corners and on the faulted core,
+against 1987 to 2070 CPU s on the 1/30 ns grid, about 1.4 times the first
+core's.
 the 1/30 ns grid.
+
+## 6. Back end out of the Gm stage's way
+
+### 6.1 Hand calculations
+
+In a current-driven passive mixer the Gm stage should set the linearity
+(the FM mixer reference, section III.A). The first core's TIAs set it
+instead (DR-32). Its real core read `iip3_im3_dbm` +12.3 dBm at `tt`, and
+one TIA alone under ideal IF currents read +16.8 dBm open and +12.0 dBm
+with 4 kohm across its inputs, in one-off runs of the TIA alone at reltol
+1e-6. The calculations below give the causes and what the redesign of
+section 6.2 must change.
+
+The quads connect each TIA input to one Gm output for a quarter of the LO
+period and to the other output, with the opposite sign, for another
+quarter. An IF voltage v at the TIA inputs therefore drives a current v
+s(t) / Rout into the Gm outputs, where s(t) is +1, 0, -1, 0 over the
+quarters, and the TIA takes back v s(t)^2 / Rout on average, half of v /
+Rout. The TIA's source resistance is then
+
+    Rs = 2 Rout
+
+and the OTA works at a noise gain NG = 1 + Rf / Rs, less the 10 pF input
+capacitor's share at the IF. The OTA's loop gain at an IF f is its
+open-loop gain A(f) = gm1 / (2 pi f Cc) over the noise gain of Rf || Cf
+against Rs || 2 Cin. The input pair has gm1 of 0.23 mS at `tt`, 0.21 mS at
+`ss_hot` and 0.28 mS at `ff_cold` at 18 uA a side. The first OTA's Cc was
+7.9 pF and the redesigned one's is 4.1 pF.
+
+Three runs check the hand values. An AC run of the Gm stage alone gives
+Rout. A transient run of the Gm stage, Cc and both quads, with the TIA
+inputs held by 0.5 V sources, one pair carrying +-1 mV at 100 kHz, gives
+Rs. An AC run of the OTA with its feedback network and 2 Rs across its
+inputs, broken at the inputs behind 1 MH chokes, gives the loop gain. The
+table gives the first core, from one-off runs of its schematic at commit
+0ad2df3 with the same three decks, outside the Makefile. Each loop column gives the hand value, then the
+run's.
+
+| Corner | Rout (kohm) | Rs by hand (kohm) | Rs run (kohm) | Noise gain | Loop 70 kHz (dB) | Loop 100 kHz (dB) | Loop 130 kHz (dB) | Loop 160 kHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 2.24 | 4.5 | 5.40 | 2.30 | 28.3, 26.6 | 25.2, 24.1 | 23.1, 22.1 | 21.4, 20.5 |
+| `ss_hot` | 3.40 | 6.8 | 9.12 | 1.90 | 28.8, 26.8 | 25.8, 24.1 | 23.7, 22.0 | 22.0, 20.4 |
+| `ff_cold` | 1.33 | 2.7 | 3.45 | 2.68 | 28.1, 27.0 | 25.0, 24.8 | 22.8, 23.0 | 21.1, 21.5 |
+
+The next table gives the core as drawn now, as `python3 backend.py table`
+wrote it from the runs of `make -C blocks/mixer/study backend`. The phase
+margin is 180 degrees less the loop's phase lag at unity gain.
+
+| Corner | Rout (kohm) | Rs by hand (kohm) | Rs run (kohm) | Noise gain, Rf / Rs | Loop 70 kHz, hand, run (dB) | Loop 100 kHz, hand, run (dB) | Loop 130 kHz, hand, run (dB) | Loop 160 kHz, hand, run (dB) | Unity (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 32.2 | 64.4 | 92.7 | 1.08 | 41.3, 39.4 | 38.1, 36.7 | 35.8, 34.6 | 33.9, 32.8 | 5.42 | 79 |
+| `ss_hot` | 39.6 | 79.2 | 83.0 | 1.10 | 40.5, 37.4 | 37.3, 34.6 | 34.9, 32.3 | 32.9, 30.4 | 4.27 | 80 |
+| `ff_cold` | 23.0 | 46.0 | 47.3 | 1.12 | 42.9, 40.9 | 39.7, 38.6 | 37.4, 36.7 | 35.6, 35.0 | 7.35 | 79 |
+
+Rs runs 1.2 to 1.4 times the hand value for the first stage and 1.0 to 1.4
+times for the stage as drawn now. The Gm output capacitance holds charge
+from one quarter to the next, and the gaps of 160 ps leave the output open,
+neither of which the hand model counts. The loop gains by hand lie between
+0.4 dB under and 3.1 dB above the runs'. In place the loop gain rose by 10 to 14 dB at 70 to
+160 kHz, 5.7 dB of it from the smaller Cc and the rest from the noise gain,
+which fell from 1.9 to 2.7 to about 1.1.
+
+At a fixed output swing a third-order term of the OTA's output stage is
+divided by the loop gain, so the TIA's IM3 in dBc should fall by the rise
+in loop gain, 10 to 14 dB. Section 6.3 compares that with the runs.
+
+The output swing available at `ss_hot` and at the slow-cold crossing is
+set by the output stage's saturation voltages and by the current it can
+send into its load. The load of one output at 160 kHz is Rf in parallel
+with Cf and the CMFB's 50 kohm sense resistor, by hand at each corner's
+passives. The class-A stage can raise an output until its mirror and CMFB
+sink carry no current, so the current-limited swing is that current times
+the load. The table gives both limits from the operating points of the TIA
+alone as `python3 backend.py table` wrote it.
+
+| Corner | VDD (V) | Output (V) | Input (V) | Lowest output, mirror or sink at saturation (V) | Highest output, source at saturation (V) | Mirror and sink current (uA) | Load at 160 kHz (kohm) | Current-limited swing (V) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 1.80 | 0.773 | 0.498 | 0.149 | 1.691 | 91 | 5.86 | 0.53 |
+| `ss_hot` | 1.62 | 0.846 | 0.526 | 0.156 | 1.498 | 86 | 6.69 | 0.57 |
+| `ss_cold` | 1.62 | 0.760 | 0.459 | 0.117 | 1.526 | 80 | 6.34 | 0.51 |
+
+The current limit of 0.51 to 0.57 V a side comes first, well inside the
+saturation limits. Two tones at -25 dBm swing each output about 0.19 V
+peak, and a single tone reaches the limit near -9.6 dBm at `tt` by the
+gain of section 4.4, which section 6.4 compares with the runs. The first
+TIA's outputs sat at 0.575 V at `ss_hot` with sinks of 0.33 V saturation
+voltage, so they had 0.25 V of room below, in one-off operating points of
+its schematic.
+
+The current budget of section 2.4 takes the new currents, 1.41 mA at
+`tt` and about 1.45 mA at `ff_cold`.
+
+### 6.2 Design change
+
+The Gm stage gains cascodes on both sides (section 3.1). The NMOS cascodes
+are nfet_01v8 of L 0.5 um. The PMOS cascodes are pfet_01v8_lvt of L 0.35
+um, whose lower threshold lets their gates share the replica's bias at
+1.62 V (section 3.2). The CMFB current sources moved under the PMOS
+cascodes, and the CMFB sense units from 50 to 100 kohm. Each main device
+keeps at least 0.12 V above its saturation voltage at `ss_hot` and the
+slow-cold crossing (section 2.5). A PMOS cascode of L 0.5 um read 10 to
+40 % more Rout but left Mp1 0.03 V above saturation at `ss_hot`, and of
+L 0.7 um it put Mp1 in triode, in one-off operating points.
+
+The OTA's Miller capacitor went from 7.9 to 4.1 pF, which raises its gain
+at 70 to 160 kHz by 5.7 dB, with 79 degrees of phase margin in place. The
+second stage mirrors the loads at half their density, four times their
+current with twice their width per unit current. In the TIA alone this
+move lowered IM3 from -90.5 to -102.9 dBc at `tt` at the same currents,
+in one-off runs at reltol 1e-6. The CMFB sinks are 5 um by 1 um instead
+of four fingers of 1 um by 2 um, so their saturation voltage fell from
+0.30 to 0.15 V at `tt`.
+
+The level-shift sinks of section 4.3 give the outputs room to swing. The
+outputs sit near 0.77 V at `tt`, 0.85 V at `ss_hot` and 0.69 V at
+`ff_cold` with the inputs near 0.5 V. Their 40 uA come from the output
+stage's PMOS sources, which grew from 110 to 130 uA a side, while the
+mirror fell from 90 to 73 uA. The TIA start-up path of the CMFB sinks
+stays, and the level-shift sinks add a second one (section 4.3).
+
+### 6.3 Back-end comparison
+
+`make -C blocks/mixer/study backend` runs the core with its real TIAs and
+the same core with ideal TIAs (a VCVS of gain 1e5 with the same Rf, Cf and
+10 pF, a study netlist and never a signed-off cell) on the `iip3` bench's
+deck at -25 dBm per tone. Each core is read at each corner on the bench's
+0.1 ns grid at reltol 1e-4 with its own band of section 5.8, from the
+floor study's runs. One TIA alone runs under ideal IF currents whose tones
+give the real core's output tone at that corner. Its IIP3 is the core's
+tone level less half its IM3 in dBc, on a 10 ns step cap at reltol 1e-5
+with its own band. The table gives `iip3_im3_dbm` of the weaker path,
+from `python3 backend.py table`.
+
+| Corner | Real core (dBm) | Band | Ideal-TIA core (dBm) | Band | Real less ideal (dB) | Verdict within 2 dB | TIA alone (dBm) | Band |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | +22.52 | 6.95 | +15.78 | 3.44 | +6.74 | undecided | +29.15 | 0.00 |
+| `ss_hot` | +18.70 | 6.49 | +16.86 | 4.86 | +1.84 | undecided | +34.47 | 0.00 |
+| `ff_cold` | +14.55 | 4.80 | +13.46 | 10.25 | +1.09 | undecided | +23.41 | 0.00 |
+
+Every comparison is undecided, since each band exceeds the 2 dB
+tolerance. The bands come from the grid, not the tolerance. On the 0.1 ns
+grid the real core reads 6.5 to 7.0 dB above its own runs on 1/30 and 1/90
+ns at `tt` and `ss_hot`, while those two finer grids agree within 0.1 dB
+there (+15.96 and +12.24 dBm on 1/90 ns). The ideal-TIA core spreads 3.4
+to 10.3 dB. On the 1/90 ns grid alone, one run per core and corner, the
+real core reads +15.96, +12.24 and +16.00 dBm and the ideal-TIA core
++15.69, +12.35 and +15.36 dBm, within 0.7 dB of each other at every
+corner. That suggests that the back end is out of the way, but it is not a
+band. By the issue's own rule of one run three times tighter within 0.5 dB,
+1/30 ns against 1/90 ns holds the real core at `tt` and `ss_hot` (0.03 and
+0.03 dB) and misses at `ff_cold` (0.72 dB), and holds the ideal-TIA core
+at `ss_hot` and `ff_cold` and misses at `tt` (2.98 dB). The pending row
+`plan:mixer:study:back_end` gives the gap at each corner.
+
+The TIA alone reads +29.15, +34.47 and +23.41 dBm, 12.4 dB above the first
+TIA's +16.8 dBm at `tt`, and its band is under 0.01 dB. Its IM3 fell by
+24.8 dB at `tt`, against the 10 to 14 dB that the rise in loop gain
+predicts. The rest came from the output stage at half density, which
+section 6.2 measured at 12.4 dB on its own.
+
+REDPAL Architecture, section 5.2, judges the back end by the cascade where
+that comparison is undecided. The TIA alone must read at least 6 dB above
+the Gm stage's own two-tone IIP3 at every corner. `make -C
+blocks/mixer/study gm-two-tone`, run with the full auxiliary width at the
+three corners on the stage as drawn now, read +17.67 dBm at `tt`, +13.65
+dBm at `ss_hot` and +16.30 dBm at `ff_cold`, the lower of its -25 and -37
+dBm levels. The TIA alone reads 11.5, 20.8 and 7.1 dB above those. That
+bench runs at ngspice's default tolerance without the kit's ngbehavior
+line, and its readings carry no band, so the cascade is not decided under
+the band rule either. The pending row `plan:mixer:study:back_end_cascade`
+holds these figures.
+
+The first stage read +20.9, +24.6 and +19.9 dBm on the same bench (section
+3.5), so the cascodes cost the Gm stage's own reading 3.2 to 11.0 dB. They
+moved the main devices' Vds from about 0.8 V to 0.3 to 0.45 V, which moves
+their third-order term against the auxiliary devices sized for the first
+stage. On the 0.1 ns grid the core reads above
+the Gm stage's own bench at every corner, but on the 1/90 ns grid it reads
++15.96, +12.24 and +16.00 dBm against the stage's +17.67, +13.65 and
++16.30 dBm, within 1.7 dB, so the Gm stage now sets the core's IIP3. The
+half-width fault read +14.64 dBm at `tt` on 1/90 ns against +15.96 intact,
+the first drop that the fault has made in the core. The sizing of the
+auxiliary devices on the whole core takes this up next.
+
+### 6.4 Compression and the IM3 slope
+
+The single-tone runs of `make -C blocks/mixer/study compression` drive
+the core with one tone at 100.2 MHz, stepped from -31 to -4 dBm, on the
+`iip3` bench's gates, 0.1 ns grid and reltol, with 5 us of settling and a
+10 us window. The table gives the I path's gain at 200 kHz at each level
+and the input level at which the gain falls 1 dB under that of -31 dBm, as
+`python3 backend.py table` wrote it. The FM mixer reference gives -19 dBm.
+
+| Corner | -31 dBm | -28 dBm | -25 dBm | -22 dBm | -19 dBm | -16 dBm | -13 dBm | -10 dBm | -7 dBm | -4 dBm | Input P1dB (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 20.11 | 20.11 | 20.11 | 20.11 | 20.11 | 20.11 | 20.11 | 19.90 | 17.29 | 13.87 | -9.1 |
+| `ss_hot` | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.64 | 19.63 | 19.50 | 17.87 | 14.71 | -8.4 |
+| `ff_cold` | 20.41 | 20.41 | 20.41 | 20.41 | 20.41 | 20.39 | 20.42 | 19.55 | 16.33 | 12.76 | -9.9 |
+
+The same target runs the two-tone deck at -31 and -19 dBm beside the band
+runs at -25 dBm. The table gives the stronger IM3 product over both paths
+and the slope of the line through the two ends, in dB of dBc per dB of
+input. A third-order product gives 2.
+
+| Corner | IM3 at -31 dBm (dBc) | IM3 at -25 dBm (dBc) | IM3 at -19 dBm (dBc) | Slope (dB per dB) |
+|---|---|---|---|---|
+| `tt` | -84.7 | -95.0 | -71.1 | 1.13 |
+| `ss_hot` | -86.9 | -87.4 | -64.6 | 1.86 |
+| `ff_cold` | -93.5 | -79.1 | -59.3 | 2.85 |
+
+No corner falls on a line of slope 2. At -31 dBm the products lie at
+-85 to -94 dBc, the 0.1 ns grid's floor of about 5 uV at the output, so the
+low end reads the simulator. At -19 dBm they rise 20 to 24 dB above -25
+dBm, 3.3 to 4 dB per dB, so terms above the third appear there. Two tones
+at -19 dBm swing each output 0.38 V peak, near the current limit of section
+6.1, while one tone of the same peak at -13 dBm compresses by 0.02 dB at most. The
+IM3 products at -19 dBm are thus the output stage's, beside a single-tone
+1 dB compression point 9 to 11 dB higher, at -9.9 to -8.4 dBm. By hand the
+current limit of section 6.1 reaches a single tone at -9.6 dBm at `tt` and
+-8.5 dBm at `ss_hot`, within 0.5 dB of the runs.
+
+### 6.5 Rows on the schematic and the crossings
+
+The rows that `signoff run signoff/mixer.toml` judges on the schematic
+hold at all three corners, and sections 4.4, 5.2 and 5.3 give them. The
+least margins are 2.48 dB of gain, 62.9 kHz of bandwidth, 20.75 mV of
+start-up error and 4.98 degrees of Q lead. The `iip3_guarded` row reads
++8.20 dBm at worst, at `ss_hot`, where the first core missed it.
+
+`make -C blocks/mixer/study crossings` ran the `conv` bench's deck once at
+each crossing of REDPAL Architecture, section 2.1, outside CI, since it is
+the core's shortest bench. Besides the slow-cold and fast-hot points at
+1.62 V it runs slow devices with low passives at 85 C (`ss_hot_low`) and
+fast devices with high passives at -40 C (`ff_cold_high`). The table gives
+it as `python3 backend.py table` wrote it.
+
+| Corner | Gain I (dB) | Gain Q (dB) | I/Q imbalance (dB) | Q lead (deg) |
+|---|---|---|---|---|
+| `ss_cold` | 21.55 | 21.63 | 0.072 | 89.98 |
+| `ff_hot` | 18.76 | 18.80 | 0.041 | 89.96 |
+| `ss_hot_low` | 18.08 | 18.14 | 0.069 | 89.99 |
+| `ff_cold_high` | 23.02 | 23.11 | 0.087 | 89.99 |
+
+
+Every crossing holds the gain row. Slow devices with low passives hold it
+by 0.08 dB, since their Gm and Rf are both at their lowest there, a pair
+that no specification corner holds. The pending row
+`plan:mixer:run:crossings` keeps the crossings of the extracted netlist
+open.
+
+### 6.6 Start-up and its fault
+
+The `startup` bench runs its three cases of section 4.4 at every corner and
+reads 4.25 mV at worst, at `ss_hot`. The first TIA's planted fault, a CMFB
+on the output PMOS sources, no longer latches, because the level-shift sinks
+still pull the outputs down through Rf. A one-off `signoff run` with that
+patch alone read 4.32 mV at worst, on an earlier version of this change's Gm
+stage with the TIA as drawn now. The planted fault `tia_no_startup`
+therefore also leaves out the level-shift sinks, so that nothing pulls
+outputs stuck at VDD back down. With it the `startup` bench reads 1069 mV
+at `ff_cold` against the 25 mV row, 6 of its 18 values outside. A variant
+that kept the sinks but biased them from the first-stage loads' gate, which
+turns them off with the pair, read 871 mV at worst in a one-off run on the
+same earlier Gm stage. The patch keeps the first variant, which names the
+two paths that it removes.
