@@ -364,8 +364,9 @@ quits with an error when its transient ends before 110 us.
 
 ### 3.7 What the next issues take from here
 
-The Gm stage leaves about 16 dB above the +3 dBm row at its worst corner, so
-the switches and TIA may take most of it. Rf of 7.0 kohm gives 22.6 dB by the
+This section gives what the first stage left to the core. The Gm stage
+leaves about 16 dB above the +3 dBm row at its worst corner, so the switches
+and TIA may take most of it. Rf of 7.0 kohm gives 22.6 dB by the
 hand formula at `tt`, and Cf of 50.5 pF holds the 450 kHz pole. The stage
 draws 0.64 mA at `tt` and 0.70 mA at `ff_cold`, so the TIAs, LO and bias have
 about 0.8 mA. The half-width fault raises the stage's own `tt` figure, so the
@@ -497,8 +498,11 @@ simulated us with a 0.1 ns step cap (`conv` as first written, 120 s for 15 us
 at `tt`), 5.8 CPU s per us with a 0.3 ns cap (`conv` now, 263 s for 15 us at
 each of the three corners) and 4.8 CPU s per us with a 0.5 ns cap (`startup`,
 144 s for 30 us at `ss_hot`), all with one thread. The 0.3 ns cap moved the
-gain by 0.02 dB against the 0.1 ns cap. The planted fault reran `startup` at all three corners
-and read 1288 mV at `ff_cold`, against the 25 mV row. `signoff/budget.md`
+gain by 0.02 dB against the 0.1 ns cap. These rates are the first core's,
+and the core as drawn now ran `conv` in 102 to 109 CPU s at each corner and
+crossing beside other runs (section 6.5). The planted fault reran `startup`
+at all three corners and read 1288 mV at `ff_cold` on the first core, and
+1069 mV on the core as drawn now (section 6.6), against the 25 mV row. `signoff/budget.md`
 counts every CI run.
 
 ## 5. IIP3 and bandwidth of the core
