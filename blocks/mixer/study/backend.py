@@ -95,9 +95,9 @@ def tia_members(setting=TIA_SETTING):
             "step/9": TiaSetting(step / 9, reltol), "reltol/3": TiaSetting(step, reltol / 3),
             "reltol/9": TiaSetting(step, reltol / 9)}
 
-def tia_cells():
+def _cells(names):
     parts = []
-    for name in ("ota", "tia"):
+    for name in names:
         with open(os.path.join(floor.SCHEMATIC, f"{name}.spice"), encoding="utf-8") as stream:
             parts.append(stream.read())
     return "\n".join(parts)
@@ -111,7 +111,7 @@ i2    inn   inp   dc 0 {source2}
 """
 
 def tia_deck(corner, control, source1="ac 1", source2=""):
-    return (f"* TIA alone\n{header(CORNERS[corner])}\n{tia_cells()}\n"
+    return (f"* TIA alone\n{header(CORNERS[corner])}\n{_cells(('ota', 'tia'))}\n"
             + TIA_BENCH.format(source1=source1, source2=source2) + control + ".end\n")
 
 def _ngspice(folder, name, text):
@@ -242,13 +242,6 @@ linearize source
 wrdata source.dat source
 .endc
 """
-
-def _cells(names):
-    parts = []
-    for name in names:
-        with open(os.path.join(floor.SCHEMATIC, f"{name}.spice"), encoding="utf-8") as stream:
-            parts.append(stream.read())
-    return "\n".join(parts)
 
 def rout_run(corner):
     """Output resistance (ohm) of one side of the Gm stage alone at 100 kHz."""
@@ -484,34 +477,32 @@ def comparison_table():
         lines.append(f"| `{corner}` | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
-def compression_table():
-    lines = ["| Corner | " + " | ".join(f"{level} dBm" for level in LEVELS)
-             + " | Input P1dB (dBm) |", "|" + "---|" * (len(LEVELS) + 2)]
+def _level_table(title, levels, reading, digits, summary):
+    """A table of one reading per corner and level, and a summary column
+    that summary(values) fills where no level is missing."""
+    lines = ["| Corner | " + " | ".join(title.format(level=level) for level in levels)
+             + f" | {summary.__doc__} |", "|" + "---|" * (len(levels) + 2)]
     for corner in SPECIFIED:
-        gains = [single_gain(corner, level) for level in LEVELS]
-        if None in gains:
-            lines.append(f"| `{corner}` | " + " | ".join("not run" if gain is None else f"{gain:.2f}"
-                                                     for gain in gains) + " | |")
-            continue
-        point = compression_point(LEVELS, gains)
-        text = f"above {LEVELS[-1]}" if point is None else f"{point:.1f}"
-        lines.append(f"| `{corner}` | " + " | ".join(f"{gain:.2f}" for gain in gains)
-                     + f" | {text} |")
+        found = [reading(corner, level) for level in levels]
+        cells = ["not run" if each is None else f"{each:.{digits}f}" for each in found]
+        last = "" if None in found else summary(found)
+        lines.append(f"| `{corner}` | " + " | ".join(cells) + f" | {last} |")
     return "\n".join(lines)
 
+def _compression_text(gains):
+    """Input P1dB (dBm)"""
+    point = compression_point(LEVELS, gains)
+    return f"above {LEVELS[-1]}" if point is None else f"{point:.1f}"
+
+def _slope_text(found):
+    """Slope (dB per dB)"""
+    return f"{im3_slope(SLOPE, found):.2f}"
+
+def compression_table():
+    return _level_table("{level} dBm", LEVELS, single_gain, 2, _compression_text)
+
 def slope_table():
-    lines = ["| Corner | " + " | ".join(f"IM3 at {level} dBm (dBc)" for level in SLOPE)
-             + " | Slope (dB per dB) |", "|" + "---|" * (len(SLOPE) + 2)]
-    for corner in SPECIFIED:
-        found = [slope_reading(corner, level) for level in SLOPE]
-        if None in found:
-            lines.append(f"| `{corner}` | " + " | ".join("not run" if each is None else f"{each:.1f}"
-                                                     for each in found) + " | |")
-            continue
-        slope = im3_slope(SLOPE, found)
-        lines.append(f"| `{corner}` | " + " | ".join(f"{each:.1f}" for each in found)
-                     + f" | {slope:.2f} |")
-    return "\n".join(lines)
+    return _level_table("IM3 at {level} dBm (dBc)", SLOPE, slope_reading, 1, _slope_text)
 
 # Passive corners of res_high_po and cap_mim_m3_1 against nominal, from
 # FM I/Q Passive Mixer Design Note, sections 2.1 and 2.2
