@@ -18,8 +18,11 @@ section 4 the findings of the review of the study and library issues
 (section 5 of that document), section 5 the findings about the ``iip3``
 bench among the probes of the first core and the review that followed them
 (sections 6 and 7 of that document), section 6 the findings of the
-review after the IIP3 measurement (section 8 of that document), and
-section 7 the findings about the core's back end from the same probes.
+review after the IIP3 measurement (section 8 of that document),
+section 7 the findings about the core's back end from the same probes, and
+section 8 the findings about the Gm stage's bias check and its half-width
+fault from the review of the next six issues (section 7 of that
+document).
 
 A part that is not built yet is named by its row in ``signoff/pending``, the
 list of open items that CI prints (REDPAL Architecture, section 9).
@@ -211,9 +214,12 @@ Architecture and what covers it in this tree.
      - ``spec`` items are named by row, so a fault on the guarantee row reruns
        all three corners, about 16 minutes of serial time on 2 cores.
      - blocks release
-     - A tt-only project row ``iip3_guarantee_tt`` is the fault's target.
-     - Not built yet. Pending rows ``plan:mixer:spec:iip3_guarantee_tt``,
-       ``plan:mixer:fault:aux_half_width`` and ``plan:budget``.
+     - A project row at one corner is the fault's target, first
+       ``iip3_guarantee_tt`` and now ``iip3_guarantee_ff_cold`` (DR-42).
+     - built on the schematic
+     - ``signoff/mixer.toml`` and its ``aux_half_width`` fault, which reruns
+       ``ff_cold`` alone. Pending rows ``mixer:faults:aux_half_width`` and
+       ``plan:budget``.
    * - DR-18
      - About 80 CPU minutes of simulation at pre-extraction rates come before
        DRC, LVS, extraction, builds and tests, and trnoise adds time points.
@@ -386,12 +392,14 @@ pending row.
      - costs a redesign
      - The study forces only the differential output, keeps the CMFB closed
        and requires the NMOS and PMOS branch currents to agree within 1 %.
+       DR-41 of section 8 replaces that comparison with the current of the
+       0 V source.
      - built
      - ``blocks/mixer/study/gm_fit.py`` forces only the differential output
-       with a 0 V source and keeps the CMFB closed. Its fit table in FM I/Q
-       Passive Mixer Design Note, section 3.6, shows that source carrying no
-       current at the bias point, with the NMOS branch current equal to the
-       PMOS branch and the CMFB sense current.
+       with a 0 V source and keeps the CMFB closed, and ``check_bias``
+       holds that source to 1 % of the NMOS branch current at zero input.
+       ``study.py fit`` fails where a fit misses it. The fit table is in
+       FM I/Q Passive Mixer Design Note, section 7.5.
    * - DR-29
      - A centroid check that reads the generator's record cannot see a unit
        wired to the wrong bit, since the record stays unchanged.
@@ -491,7 +499,7 @@ covers it.
        guarantee row, the fault and every comparison. A level 3 dB lower,
        outside CI, shows whether the IM5 products are the circuit's.
      - built on the schematic
-     - ``signoff/mixer.toml`` judges ``iip3_guarantee_tt`` on
+     - ``signoff/mixer.toml`` judges ``iip3_guarantee_ff_cold`` on
        ``iip3.iip3_im3_dbm``. The level check is in FM I/Q Passive Mixer
        Design Note, section 5.5. The IM5 products are not the circuit's at any
        corner, pending row ``plan:mixer:bench:iip3_im5``.
@@ -582,7 +590,7 @@ covers it.
        both five-reading sets in two orders, a difference just past and
        just short of twice the band, an undecided comparison and a missing
        or unparsed reading. The rows ``iip3_guarded`` and
-       ``iip3_guarantee_tt`` on the guarded figures of ``iip3_post.py``.
+       ``iip3_guarantee_ff_cold`` on the guarded figures of ``iip3_post.py``.
        Pending row ``plan:mixer:study:back_end_cascade``.
    * - DR-46
      - The floor can catch the half-width fault. Half width read 0.41 dB
@@ -685,4 +693,51 @@ covers it.
      - The ``iip3`` bench's gates at 160 ps, and the source-resistance runs
        of FM I/Q Passive Mixer Design Note, section 6.1, on the same gap.
        Pending rows ``plan:mixer:spec:lo_gap`` and ``plan:mixer:cell:lo_gen``.
+
+8. Gm stage findings DR-41 and DR-42
+====================================
+
+These findings came from the review of the next six issues, Design Review
+of the Architecture, section 7. The runs named below are those of FM I/Q
+Passive Mixer Design Note, section 7.
+
+The table gives each finding with its severity, its fix, its status and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 10 16
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - DR-41
+     - A check that the NMOS and PMOS branch currents agree within 1 %
+       fails a correct CMFB. The sense network feeds (VDD - Vout) / (2 x 50
+       kohm), about 9 uA a side at tt on the first stage, 3.6 % of the
+       branch.
+     - minor
+     - At zero input the 0 V source between the outputs carries at most
+       1 % of the branch current, with the CMFB closed. The two sides are
+       not compared.
+     - built
+     - ``gm_fit.check_bias``, which ``study.py fit`` runs on every state
+       and corner, and its cases in ``tests/test_gm_study.py``: just under
+       and just past 1 % in both senses, the auxiliary branch counted, and
+       a missing, zero or unreadable current. The stage as drawn now
+       passes at every corner, with the sides 3.5 to 5.9 uA apart.
+   * - DR-42
+     - The half-width fault cannot be seen with the first Gm stage. Drawn
+       at the null, half width leaves half of a stage that reads +18.8 dBm
+       without auxiliary devices, IM3 near -94 dBc at -25 dBm, under every
+       affordable floor.
+     - blocks release
+     - The Gm stage brought toward the reference's 400 uA with its
+       linearity carried by the auxiliary devices, and the stage without
+       them and at half width shown above the floor of the bench's setting.
+     - <<DR42STATUS>>
+     - <<DR42COVER>>
 

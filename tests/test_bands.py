@@ -256,11 +256,14 @@ def test_bench_runs_the_chosen_setting_at_each_corner():
 def test_guarantee_sits_twice_the_larger_band_below_the_intact_reading():
     # DR-46: only then is a catch of the half-width fault in CI the circuit's
     entries = table()
-    bench = floor.chosen(entries, floor.guarded_rows())["tt"]
+    target = floor.fault_targets()["aux_half_width"]
+    limit, corners = next((minimum, corners) for name, figure, minimum, corners
+                          in floor.guarded_rows() if name == target)
+    assert len(corners) == 1
+    bench = floor.chosen(entries, floor.guarded_rows())[corners[0]]
     half = next(entry for entry in entries if entry["core"] == "aux_half_width"
+                and entry["corner"] == corners[0]
                 and entry["step"] == bench["step"] and entry["reltol"] == bench["reltol"])
-    limit = next(minimum for name, figure, minimum, corners in floor.guarded_rows()
-                 if name == "iip3_guarantee_tt")
     for path in ("if_i", "if_q"):
         intact = Banded(bench["iip3_im3_dbm"][path]["own"], bands.band(bench["iip3_im3_dbm"][path]))
         faulted = Banded(half["iip3_im3_dbm"][path]["own"], bands.band(half["iip3_im3_dbm"][path]))

@@ -87,8 +87,8 @@ def test_pole_at_290_khz_fails_the_row(tmp_path):
 
 
 def test_drawn_rf_cf_pole_reads_its_hand_value(tmp_path):
-    # Rf 7.0 kohm and Cf 50 pF of tia.spice: 1 / (2 pi Rf Cf) = 454.7 kHz
-    hand = 1 / (2 * math.pi * 7.0e3 * 50e-12)
+    # Rf 9.45 kohm and Cf 37.1 pF of tia.spice: 1 / (2 pi Rf Cf) = 454.0 kHz
+    hand = 1 / (2 * math.pi * 9.45e3 * 37.1e-12)
     code, widths, _ = single(tmp_path, hand)
     assert code == 0
     assert widths == pytest.approx([expected_khz(hand)] * 2, rel=0.02)

@@ -262,4 +262,4 @@ def test_setting_without_the_faulted_readings_is_not_chosen(monkeypatch):
 
 
 def test_fault_targets_read_from_the_configuration():
-    assert floor.fault_targets()["aux_half_width"] == "iip3_guarantee_tt"
+    assert floor.fault_targets()["aux_half_width"] == "iip3_guarantee_ff_cold"

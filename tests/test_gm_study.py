@@ -17,7 +17,8 @@ if STUDY not in sys.path:
 
 import corners  # noqa: E402
 import gm_fit  # noqa: E402
-from gm_fit import FitError, Point, iip3_dbm, odd_fit, two_tone_dbm, variant  # noqa: E402
+from gm_fit import (BiasError, FitError, Point, check_bias, forced_share, iip3_dbm,  # noqa: E402
+                    odd_fit, two_tone_dbm, variant)
 
 # ----------------------------------------------------------------------
 # Polynomial fit
@@ -46,6 +47,43 @@ def test_odd_fit_ignores_even_terms_and_offset():
 def test_odd_fit_refuses_a_sweep_not_symmetric_or_too_short(volts):
     with pytest.raises(FitError):
         odd_fit(volts, 1e-3 * volts)
+
+
+# ----------------------------------------------------------------------
+# Bias condition of the fit
+# ----------------------------------------------------------------------
+
+# 150 uA of main and 5 uA of auxiliary current in the NMOS branch
+BRANCH = {"i_mn1": 150e-6, "i_mn5": 5e-6}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bias_just_under_the_limit_passes_in_either_sense(sign):
+    figures = {**BRANCH, "i_short": sign * 0.0099 * 155e-6}
+    assert check_bias(figures) == pytest.approx(0.0099)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bias_just_past_the_limit_fails_in_either_sense(sign):
+    figures = {**BRANCH, "i_short": sign * 0.0101 * 155e-6}
+    with pytest.raises(BiasError, match="1.01 %"):
+        check_bias(figures)
+
+
+def test_bias_share_counts_the_auxiliary_branch():
+    # 1.5 uA is 1 % of the main device alone but under it with the auxiliary
+    assert forced_share({**BRANCH, "i_short": 1.5e-6}) == pytest.approx(1.5 / 155)
+    with pytest.raises(BiasError):
+        check_bias({"i_mn1": 150e-6, "i_short": 1.52e-6})
+
+
+@pytest.mark.parametrize("figures", [{"i_mn1": 150e-6}, {"i_short": 0.0},
+                                     {"i_mn1": 0.0, "i_short": 0.0},
+                                     {"i_mn1": float("nan"), "i_short": 0.0},
+                                     {"i_mn1": 150e-6, "i_short": float("inf")}])
+def test_bias_without_a_readable_current_fails(figures):
+    with pytest.raises(FitError):
+        check_bias(figures)
 
 
 # ----------------------------------------------------------------------

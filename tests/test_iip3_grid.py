@@ -14,7 +14,7 @@ from scripts import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "study"))
 import floor  # noqa: E402
-from corners import CORNERS, header  # noqa: E402
+from corners import CORNERS, header, kit_behaviour  # noqa: E402
 
 DECK   = os.path.join(ROOT, "blocks", "mixer", "benches", "iip3.sp")
 CONFIG = os.path.join(ROOT, "signoff", "mixer.toml")
@@ -39,7 +39,7 @@ def short_bench(folder, reltol):
     cells = floor.cells(floor.Case("smooth", 0.1e-9), str(folder))
     with open(os.path.join(str(folder), "short.sp"), "w", encoding="utf-8") as handle:
         handle.write(f"* short iip3 bench\n{header(CORNERS['tt'])}\n{cells}\n{text}")
-    environ = floor.kit_behaviour(str(folder))
+    environ = kit_behaviour(str(folder))
     result = subprocess.run(["ngspice", "-b", "short.sp"], capture_output=True, text=True,
                             cwd=str(folder), env=environ, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:]

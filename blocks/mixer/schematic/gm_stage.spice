@@ -7,32 +7,32 @@
 .subckt gm_stage rf_p rf_n out_p out_n iref vdd vss
 
 * main devices in saturation, their drains held by the cascodes
-XMN1  sn_p  gn_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
-XMN2  sn_n  gn_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=10
-XMP1  sp_p  gp_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
-XMP2  sp_n  gp_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=7
+XMN1  sn_p  gn_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
+XMN2  sn_n  gn_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
+XMP1  sp_p  gp_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
+XMP2  sp_n  gp_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
 
 * cascodes, which raise the output resistance well above Rf (DR-32)
-XMN9  out_p vcn  sn_p  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=10
-XMN10 out_n vcn  sn_n  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=10
-XMP9  out_p vbp  sp_p  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=18
-XMP10 out_n vbp  sp_n  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=18
+XMN9  out_p vcn  sn_p  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=8
+XMN10 out_n vcn  sn_n  vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=8
+XMP9  out_p vbp  sp_p  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=15
+XMP10 out_n vbp  sp_n  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=15
 
-* auxiliary devices in triode, gates near threshold
-XMN3  xn_p  an_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
-XMN4  xn_n  an_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
-XMP3  xp_p  ap_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
-XMP4  xp_n  ap_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
+* auxiliary devices near threshold, their Vds held low by the limiters
+XMN3  xn_p  an_p vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
+XMN4  xn_n  an_n vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
+XMP3  xp_p  ap_p vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
+XMP4  xp_n  ap_n vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
 
 * CMFB current sources, kept off the signal gates and under the PMOS cascodes
-XMP7  sp_p  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
-XMP8  sp_n  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=6
+XMP7  sp_p  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=4
+XMP8  sp_n  vcm  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=4
 
 * Vds limiters of the auxiliary devices
-XMN5  out_p vln  xn_p  vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
-XMN6  out_n vln  xn_n  vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
-XMP5  out_p vlp  xp_p  vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
-XMP6  out_n vlp  xp_n  vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=2
+XMN5  out_p vln  xn_p  vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
+XMN6  out_n vln  xn_n  vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
+XMP5  out_p vlp  xp_p  vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
+XMP6  out_n vlp  xp_n  vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
 
 * input coupling, NMOS and PMOS gates biased apart
 XCNP  gn_p  rf_p       sky130_fd_pr__cap_mim_m3_1    W=31.5 L=31.5
@@ -62,11 +62,11 @@ XMB1  pb    iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=2
 XMB2  vlp   iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=2
 XMB3  tail  iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=4
 XMB4  vap   iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=2
-XMB5  vbp   iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=5
+XMB5  vbp   iref vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=1     m=4
 
 * PMOS mirror, 5 uA a finger
 XMQ0  pb    pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=2
-XMQ1  vcn   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=5
+XMQ1  vcn   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=4
 XMQ2  vln   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=1
 XMQ3  van   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=1
 
@@ -76,19 +76,19 @@ XMQ3  van   pb   vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.35  m=1
 * the replica's gate, since a pfet_01v8 cascode needs more Vsg than a
 * 1.62 V supply leaves at the slow-cold crossing. Each main device keeps
 * 0.3 to 0.45 V of Vds over the corners, and its replica sees the same.
-XRCN  vcn   vbn  vss   sky130_fd_pr__res_high_po_0p35 L=17
+XRCN  vcn   vbn  vss   sky130_fd_pr__res_high_po_0p35 L=21
 XMNC  vbn   vcn  xr    vss  sky130_fd_pr__nfet_01v8  W=3    L=0.5   m=1
 XMNR  xr    vbn  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=1
 XMPC  vbp   vbp  yr    vdd  sky130_fd_pr__pfet_01v8_lvt  W=5    L=0.35  m=2
 XMPR  yr    vbp  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=1
 
 * auxiliary gate replicas, near threshold
-XMNG  van   van  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=4
+XMNG  van   van  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
 XMPG  vap   vap  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=8
 
 * limiter replicas of the auxiliary branches
-XMNA  xnr   van  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
-XMNL  vln   vln  xnr   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=8
+XMNA  xnr   van  vss   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
+XMNL  vln   vln  xnr   vss  sky130_fd_pr__nfet_01v8  W=1    L=0.15  m=16
 XMPA  xpr   vap  vdd   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=16
 XMPL  vlp   vlp  xpr   vdd  sky130_fd_pr__pfet_01v8  W=5    L=0.15  m=16
 

@@ -38,17 +38,17 @@ XM9   outn  vcmfb vss  vss  sky130_fd_pr__nfet_01v8      W=5    L=1     m=1
 XMB0  ibias ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=2
 XMB1  pb    ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=2
 
-* level-shift sinks at the inputs. Each draws 40 uA through its Rf, so the
+* level-shift sinks at the inputs. Each draws 30 uA through its Rf, so the
 * outputs sit 0.28 V above the inputs and keep room to swing down. L is
 * 3 um to bring their noise current down to about that of Rf.
-XML1  inp   ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=8
-XML2  inn   ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=8
+XML1  inp   ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=6
+XML2  inn   ibias vss  vss  sky130_fd_pr__nfet_01v8      W=1    L=3     m=6
 
 * PMOS mirror, 5 uA a finger
 XMQ0  pb    pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=2
 XMQ1  tail  pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=8
-XMQ2  outp  pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=26
-XMQ3  outn  pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=26
+XMQ2  outp  pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=24
+XMQ3  outn  pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=24
 XMQ4  ctail pb   vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=2
 XMQ5  vcmref pb  vdd   vdd  sky130_fd_pr__pfet_01v8      W=5    L=0.35  m=2
 

@@ -7,7 +7,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 WORKERS ?= 6
 
 .PHONY: gm gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron floor bands levers \
-        backend compression crossings
+        backend compression crossings region sizing
 
 # Tables land in build/study/ at the repository root
 gm: gm-map gm-sweep gm-select gm-fit gm-two-tone headroom ron
@@ -32,6 +32,9 @@ headroom:
 
 ron:
 	$(PYTHON) study.py ron
+
+region:
+	$(PYTHON) study.py region
 
 # IIP3 bench floor against its cost, and the bypass lever on conv and bw
 floor:

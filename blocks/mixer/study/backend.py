@@ -29,7 +29,7 @@ import numpy as np
 
 import floor
 import levers
-from corners import CORNERS, SPECIFIED, CROSSINGS, header
+from corners import CORNERS, SPECIFIED, CROSSINGS, header, kit_behaviour
 from gm_fit import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "benches"))
@@ -119,7 +119,7 @@ def _ngspice(folder, name, text):
         stream.write(text)
     with open(os.path.join(folder, name.replace(".sp", ".log")), "w") as log:
         process = subprocess.Popen([floor.NGSPICE, "-b", name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=floor.kit_behaviour(folder))
+                                   stderr=subprocess.STDOUT, env=kit_behaviour(folder))
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"backend: {folder}/{name} failed, see its log")
@@ -281,10 +281,10 @@ LOOP_BENCH = """\
 vdd   vdd   0     {{vdd}}
 iref  vdd   ibias 10u
 xota  inp   inn   outp  outn  ibias vdd 0  ota
-xrfp  outp  fbn   0     sky130_fd_pr__res_high_po_1p41  L=29.2
-xrfn  outn  fbp   0     sky130_fd_pr__res_high_po_1p41  L=29.2
-xcfp  outp  fbn   sky130_fd_pr__cap_mim_m3_1  W=158  L=158
-xcfn  outn  fbp   sky130_fd_pr__cap_mim_m3_1  W=158  L=158
+xrfp  outp  fbn   0     sky130_fd_pr__res_high_po_1p41  L=39.8
+xrfn  outn  fbp   0     sky130_fd_pr__res_high_po_1p41  L=39.8
+xcfp  outp  fbn   sky130_fd_pr__cap_mim_m3_1  W=136  L=136
+xcfn  outn  fbp   sky130_fd_pr__cap_mim_m3_1  W=136  L=136
 xcin  fbp   fbn   sky130_fd_pr__cap_mim_m3_1  W=70.5 L=70.5
 rs    fbp   fbn   {across:.6g}
 lp    fbp   inp   1e6
@@ -508,7 +508,7 @@ def slope_table():
 # FM I/Q Passive Mixer Design Note, sections 2.1 and 2.2
 RESISTOR = {"tt": 1.0, "ss_hot": 8.24 / 7.0, "ff_cold": 5.80 / 7.0, "ss_cold": 7.74 / 7.0}
 CAPACITOR = {"tt": 1.0, "ss_hot": 1.115, "ff_cold": 0.892, "ss_cold": 1.115}
-RF_OHM, CF_FARAD, CIN_FARAD, SENSE_OHM = 7.0e3, 50.5e-12, 10e-12, 50e3
+RF_OHM, CF_FARAD, CIN_FARAD, SENSE_OHM = 9.45e3, 37.1e-12, 10e-12, 50e3
 GM1 = {"tt": 0.23e-3, "ss_hot": 0.21e-3, "ff_cold": 0.28e-3}
 CC_FARAD = 4.05e-12
 LOOP_KHZ = (70, 100, 130, 160)

@@ -79,3 +79,14 @@ def header(corner, pdk_root=None):
         text = text.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
         text = text.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}")
     return text + f"\n.temp {corner.temp}\n.param vdd={corner.vdd}\n"
+
+
+def kit_behaviour(folder):
+    """The environment of an ngspice run with the kit's own init line.
+
+    The kit's spinit sets ngbehavior=hsa, as signoff does, and without it
+    the ff models read differently.
+    """
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as stream:
+        stream.write("set ngbehavior=hsa\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": folder}

@@ -24,7 +24,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from corners import CORNERS, header
+from corners import CORNERS, header, kit_behaviour
 from gm_fit import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "benches"))
@@ -123,7 +123,7 @@ class Setting:
 
 
 # Settings whose bands the study reads per core and corner, cheapest
-# first. The half-width fault runs at tt only, since it reruns the
+# first. The half-width fault runs at ff_cold only, since it reruns the
 # guarantee row there. The 0.25 ns grid read the first core's IM3
 # products 2 to 8 dB above its tighter runs, and the core as drawn now
 # reads them near -95 dBc, so only the 0.1 ns grid is read.
@@ -133,7 +133,7 @@ BAND_SETTINGS = (FINE,)
 BAND_PLAN     = ((("tt",      None),             BAND_SETTINGS),
                  (("ss_hot",  None),             BAND_SETTINGS),
                  (("ff_cold", None),             BAND_SETTINGS),
-                 (("tt",      "aux_half_width"), BAND_SETTINGS))
+                 (("ff_cold", "aux_half_width"), BAND_SETTINGS))
 
 def band_plan():
     """Each (corner, fault, setting) of the band table, in table order."""
@@ -271,16 +271,6 @@ def deck(case, folder):
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-
-def kit_behaviour(folder):
-    """The environment of an ngspice run with the kit's own init line.
-
-    The kit's spinit sets ngbehavior=hsa, as signoff does, and without it
-    the ff models read differently.
-    """
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as stream:
-        stream.write("set ngbehavior=hsa\n")
-    return {**os.environ, "SPICE_USERINIT_DIR": folder}
 
 def run(name):
     case = CASES[name]
@@ -587,14 +577,19 @@ def band_markdown(entries, rows):
                      + " | ".join(cells_text) + " |")
     return "\n".join(lines)
 
+def fault_corner():
+    """The corner at which the band plan reads the half-width fault."""
+    return next(corner for (corner, fault), _ in BAND_PLAN if fault == "aux_half_width")
+
 def fault_markdown(entries):
-    """The half-width fault's drop at each setting read on both cores at tt."""
-    lines = ["The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each "
+    """The half-width fault's drop at each setting read on both cores at its corner."""
+    corner = fault_corner()
+    lines = [f"The table gives the half-width fault's drop in `iip3_im3_dbm` at `{corner}` on each "
              "setting against twice the larger band of the two cores (DR-46).", "",
              "| Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band "
              "| Counts |", "|" + "---|" * 9]
     for setting in BAND_SETTINGS:
-        pair = [_entry(entries, "tt", core, setting) for core in ("intact", "aux_half_width")]
+        pair = [_entry(entries, corner, core, setting) for core in ("intact", "aux_half_width")]
         if None in pair:
             continue
         for path in iip3_post.PATHS:

@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from corners import CORNERS, header
+from corners import CORNERS, header, kit_behaviour
 
 HERE      = os.path.dirname(os.path.abspath(__file__))
 ROOT      = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
@@ -199,6 +199,46 @@ def two_tone_dbm(a1, a3, a5, level_dbm):
     return level_dbm + 10 * math.log10(abs(a1) * amplitude / im3)
 
 
+# ----------------------------------------------------------------------
+# Bias condition of the fit
+# ----------------------------------------------------------------------
+
+# The 0 V source between the outputs may carry at most this share of the
+# branch current at zero input, with the CMFB closed (DR-28, DR-41)
+FORCED_LIMIT = 0.01
+
+
+class BiasError(FitError):
+    """The fit does not sit at the stage's own bias."""
+
+
+def forced_share(figures):
+    """Current of the 0 V source between the outputs at zero input over the
+    NMOS branch current of one side, main and auxiliary devices.
+
+    Refuses figures that lack either current or hold one that is not a
+    finite number, and a branch that carries no current.
+    """
+    names = ("i_short", "i_mn1")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError(f"the fit has no {', '.join(missing)}")
+    forced = figures["i_short"]
+    branch = abs(figures["i_mn1"]) + abs(figures.get("i_mn5", 0.0))
+    if not (math.isfinite(forced) and math.isfinite(branch)) or branch <= 0:
+        raise FitError(f"the fit's currents cannot be read: {forced!r} forced, {branch!r} in the branch")
+    return abs(forced) / branch
+
+
+def check_bias(figures, limit=FORCED_LIMIT):
+    """The forced share of forced_share; raises BiasError above limit."""
+    share = forced_share(figures)
+    if share > limit:
+        raise BiasError(f"the 0 V source between the outputs carries {100 * share:.3g} % of the "
+                        f"branch current at zero input, more than {100 * limit:g} %")
+    return share
+
+
 def run(point, corner, folder):
     """Fit one design point at one corner; returns a dict of figures."""
     os.makedirs(folder, exist_ok=True)
@@ -210,7 +250,7 @@ def run(point, corner, folder):
         stream.write(_deck(point))
 
     result = subprocess.run([NGSPICE, "-b", "fit.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True, timeout=600, env=kit_behaviour(folder))
     with open(os.path.join(folder, "fit.out"), "w") as stream:
         stream.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):

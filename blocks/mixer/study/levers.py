@@ -17,8 +17,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from corners import CORNERS, SPECIFIED, header
-from floor import CELLS, NGSPICE, SCHEMATIC, kit_behaviour
+from corners import CORNERS, SPECIFIED, header, kit_behaviour
+from floor import CELLS, NGSPICE, SCHEMATIC
 from gm_fit import ROOT
 
 OUTPUT   = os.path.join(ROOT, "build", "study", "levers")

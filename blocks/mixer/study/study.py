@@ -10,6 +10,7 @@
     python3 study.py two-tone    the drawn sizes into ideal switches and TIAs, both levels
     python3 study.py headroom    drain-source margins of the Gm stage at the slow corners
     python3 study.py ron         on-resistance of a 20 um quad switch at each corner
+    python3 study.py region      auxiliary devices' Vds against saturation at each corner
 
 Each command writes a CSV and a Markdown table under build/study/ at the
 repository root, and prints the table.
@@ -26,8 +27,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from corners import CORNERS, header
-from gm_fit import ROOT, Point, run, variant
+from corners import CORNERS, header, kit_behaviour
+from gm_fit import ROOT, BiasError, Point, check_bias, forced_share, run, variant
 
 sys.path.insert(0, os.path.join(ROOT, "blocks", "mixer", "benches"))
 import iip3_post  # noqa: E402
@@ -77,7 +78,8 @@ def device_map(arguments):
             with open(os.path.join(folder, "map.sp"), "w") as stream:
                 stream.write(MAP_DECK.format(drain=drain, device=device, low=low if kind == "nfet" else 1.8 - high,
                                              high=high if kind == "nfet" else 1.8 - low))
-            result = subprocess.run(["ngspice", "-b", "map.sp"], cwd=folder, capture_output=True, text=True)
+            result = subprocess.run(["ngspice", "-b", "map.sp"], cwd=folder, capture_output=True, text=True,
+                                    env=kit_behaviour(folder))
             if result.returncode != 0:
                 raise RuntimeError(f"map run failed in {folder}")
             data = np.loadtxt(os.path.join(folder, "map.dat"))
@@ -153,28 +155,35 @@ FIT_COLUMNS = ("state", "corner", "idd_ua", "i_n_ua", "i_p_ua", "i_sense_ua", "f
 
 
 def fit(arguments):
-    rows = []
+    rows, misses = [], []
     for state in STATES:
         for corner in ORDER:
             folder = os.path.join(OUTPUT, "fit", f"{state}_{corner}")
             figures = run(Point(auxiliary=state), corner, folder)
             rows.append(_fit_row(state, corner, figures))
+            try:
+                check_bias(figures)
+            except BiasError as error:
+                misses.append(f"{state} at {corner}: {error}")
             print(rows[-1], flush=True)
     _write("gm_fit", FIT_COLUMNS, rows,
            "Gm stage fit with only the differential output forced, CMFB closed.")
 
+    # A fit away from the stage's own bias fails the command after its table
+    if misses:
+        raise SystemExit("study: the fit's bias condition fails\n" + "\n".join(misses))
+
 
 def _fit_row(state, corner, figures):
-    # The 0 V source between the outputs must carry no current at the bias
-    # point, so the fit sits at the block's own bias (DR-28). What the PMOS
-    # side lacks of the NMOS current enters through the CMFB sense resistors.
+    # What the PMOS side lacks of the NMOS current enters through the CMFB
+    # sense resistors, so the two branches are not compared (DR-41)
     sink = abs(figures["i_mn1"]) + abs(figures.get("i_mn5", 0.0))
     source = abs(figures["i_mp1"]) + abs(figures.get("i_mp5", 0.0)) + abs(figures["i_mp7"])
     return {"state": state, "corner": corner,
             "idd_ua": round(figures["idd_ua"], 1),
             "i_n_ua": round(sink * 1e6, 1), "i_p_ua": round(source * 1e6, 1),
             "i_sense_ua": round((sink - source) * 1e6, 1),
-            "forced_pct": round(100 * abs(figures["i_short"]) / sink, 4),
+            "forced_pct": round(100 * forced_share(figures), 4),
             "gm_ms": round(figures["gm_ms"], 3),
             "a3": round(figures["a3"] * 1e3, 4), "a5": round(figures["a5"] * 1e3, 3),
             "iip3_dbm": round(figures["iip3_dbm"], 2),
@@ -231,7 +240,7 @@ def _two_tone_run(point, corner, folder, deck, levels):
     # wait4 gives this run's own CPU time while other workers run beside it
     with open(os.path.join(folder, "run.log"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "two_tone.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
+                                   stdout=log, stderr=subprocess.STDOUT, env=kit_behaviour(folder))
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"two-tone run failed in {folder}; see run.log")
@@ -346,7 +355,8 @@ def headroom(arguments):
         prints = "\n".join(f"print {' '.join(_probes(name))}" for name in names)
         with open(os.path.join(folder, "op.sp"), "w") as stream:
             stream.write(OP_DECK.format(prints=prints))
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                                env=kit_behaviour(folder))
         values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
         if result.returncode != 0 or not values:
             raise RuntimeError(f"operating point failed in {folder}")
@@ -368,6 +378,48 @@ def headroom(arguments):
                          "nearest": nearest, "margin_v": round(margins[nearest], 3)})
     _write("headroom", ("corner", "stack", "devices", "drops_v", "needed_v", "spare_v", "nearest", "margin_v"),
            rows, "Drops of each stack from the supply down, what saturation needs, and the least margin.")
+
+
+# ----------------------------------------------------------------------
+# Region of the auxiliary devices
+# ----------------------------------------------------------------------
+
+AUXILIARY_DEVICES = ("XMN3", "XMP3")
+
+
+def _operating_point(corner, folder, probes):
+    """Values of the probes at the Gm stage's operating point at one corner."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "models.spice"), "w") as stream:
+        stream.write(header(CORNERS[corner]))
+    with open(os.path.join(folder, "gm_stage.spice"), "w") as stream:
+        stream.write(variant(Point(), fit=False))
+    with open(os.path.join(folder, "op.sp"), "w") as stream:
+        stream.write(OP_DECK.format(prints="\n".join(f"print {probe}" for probe in probes)))
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                            env=kit_behaviour(folder))
+    values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
+    missing = [probe for probe in probes if probe not in values]
+    if result.returncode != 0 or missing:
+        raise RuntimeError(f"operating point failed in {folder}, no {' '.join(missing)}")
+    return {probe: float(values[probe]) for probe in probes}
+
+
+def region(arguments):
+    rows = []
+    for corner in ORDER:
+        probes = [f"{_model(name)}[{key}]" for name in AUXILIARY_DEVICES
+                  for key in ("vgs", "vds", "vdsat", "id")]
+        values = _operating_point(corner, os.path.join(OUTPUT, "region", corner), probes)
+        for name in AUXILIARY_DEVICES:
+            vgs, vds, vdsat, current = (abs(values[f"{_model(name)}[{key}]"])
+                                        for key in ("vgs", "vds", "vdsat", "id"))
+            rows.append({"corner": corner, "device": name, "vgs_v": round(vgs, 3),
+                         "vds_v": round(vds, 3), "vdsat_v": round(vdsat, 3),
+                         "id_ua": round(current * 1e6, 2),
+                         "region": "triode" if vds < vdsat else "saturation"})
+    _write("aux_region", ("corner", "device", "vgs_v", "vds_v", "vdsat_v", "id_ua", "region"), rows,
+           "Auxiliary devices at the operating point, drain-source against saturation voltage.")
 
 
 RON_DECK = """* quad switch on-resistance, 10 mV across the channel
@@ -396,7 +448,8 @@ def ron(arguments):
                 stream.write(header(CORNERS[corner]))
             with open(os.path.join(folder, "ron.sp"), "w") as stream:
                 stream.write(RON_DECK.format(channel=channel))
-            result = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True)
+            result = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True,
+                                    env=kit_behaviour(folder))
             found = re.search(r"^0.01/abs\(i\(vd\)\) = (\S+)$", result.stdout, re.M)
             if result.returncode != 0 or found is None:
                 raise RuntimeError(f"switch run failed in {folder}")
@@ -443,6 +496,7 @@ def main(argv=None):
     chosen.set_defaults(call=select)
     commands.add_parser("headroom").set_defaults(call=headroom)
     commands.add_parser("ron").set_defaults(call=ron)
+    commands.add_parser("region").set_defaults(call=region)
     arguments = parser.parse_args(argv)
     arguments.call(arguments)
 

@@ -4,8 +4,9 @@
 
 This note gives the hand calculations of the mixer, the schematic-level
 study of its Gm stage, the core's gain, start-up, bandwidth and IIP3 on
-the schematic, and the redesign that takes the quads and TIAs out of the
-Gm stage's way (section 6). Every simulated figure stands beside its hand value
+the schematic, the redesign that takes the quads and TIAs out of the
+Gm stage's way (section 6), and the Gm stage at the reference's current
+with its auxiliary devices sized on the whole core (section 7). Every simulated figure stands beside its hand value
 and names the run that made it. The specification rows and corners are those
 of `signoff/mixer.limits.toml`, and the crossings are ss at 1.62 V and -40 C
 (`ss_cold`, passives high) and ff at 1.62 V and 85 C (`ff_hot`, passives
@@ -34,22 +35,25 @@ from the LO waveform. Switch resistance, the finite OTA gain and the
 coupling capacitor Cc take a little from it, and the core benches of the next
 issues measure how much.
 
-The table gives the gain at each corner for Rf = 7.0 kohm with the Gm that
-the fit of section 3.5 measured (`make -C blocks/mixer/study gm-fit`). Rf
-follows the kit's res_high_po corner (325 ohm per square nominal, 370 high,
-277 low) and its temperature coefficient of 0.514e-3 per C.
+The table gives the gain at each corner for Rf = 9.45 kohm with the Gm that
+the fit of section 7.5 measured on the stage as drawn now (`make -C
+blocks/mixer/study gm-fit`). Rf follows the kit's res_high_po corner (325
+ohm per square nominal, 370 high, 277 low) and its temperature coefficient
+of 0.514e-3 per C.
 
 | Corner | Gm (mS) | Rf (kohm) | Av (dB) |
 |---|---|---|---|
-| `tt` | 2.137 | 7.00 | 22.6 |
-| `ss_hot` | 1.782 | 8.24 | 22.4 |
-| `ff_cold` | 2.717 | 5.80 | 23.0 |
-| `ss_cold` | 2.076 | 7.74 | 23.2 |
-| `ff_hot` | 2.033 | 6.17 | 21.1 |
+| `tt` | 1.337 | 9.45 | 21.1 |
+| `ss_hot` | 1.164 | 11.12 | 21.3 |
+| `ff_cold` | 1.563 | 7.83 | 20.8 |
+| `ss_cold` | 1.464 | 10.45 | 22.8 |
+| `ff_hot` | 1.208 | 8.33 | 19.1 |
 
-Every corner holds 3 dB or more above the 18 dB row before switch and TIA
-losses. The crossing of slow devices with low passives, not yet simulated,
-would take the `ss_hot` Gm with the `ff_hot` Rf and read 19.9 dB.
+Every specification corner holds 2.8 dB or more above the 18 dB row before
+switch and TIA losses, and the fast-hot crossing 1.1 dB. The crossing of
+slow devices with low passives takes the `ss_hot` Gm with the `ff_hot` Rf
+and reads 18.8 dB by hand. The first stage's fit gave 2.137 mS at `tt`
+with Rf of 7.0 kohm, 22.6 dB.
 
 ### 2.2 TIA pole
 
@@ -57,9 +61,11 @@ The IF bandwidth is set by the TIA pole 1/(2 pi Rf Cf). The row asks for
 300 kHz against the maximum in-band gain (DR-6). At `ss_hot` Rf rises by 17.5
 % and the MIM capacitance by 11.5 %, which moves the pole down by a factor of
 1.31, so the nominal pole must sit at 393 kHz or more. With 15 % kept for the
-switches and the OTA, the nominal pole is 450 kHz and Cf = 1/(2 pi x 7.0 kohm
-x 450 kHz) = 50.5 pF, about 25,000 um2 of cap_mim_m3_1 per capacitor and four
-capacitors in all. At `ff_cold` the same pole moves up to 615 kHz.
+switches and the OTA, the nominal pole is 450 kHz and Cf = 1/(2 pi x 9.45
+kohm x 450 kHz) = 37.4 pF. The drawn Cf is 136 by 136 um of cap_mim_m3_1,
+37.1 pF by the kit's model at `tt`, and the TIAs hold four of them. The
+first core's Rf of 7.0 kohm took 50.5 pF. At `ff_cold` the pole moves up to
+615 kHz.
 
 ### 2.3 gm'' cancellation condition
 
@@ -79,6 +85,13 @@ since the map holds Vds fixed while the limiters let it fall as the current
 rises. The fit reads the contribution of all auxiliary devices as +0.526
 mA/V^3.
 
+The stage as drawn now has a3,main = -0.494 mA/V^3 at `tt` without
+auxiliary devices, and its 16 um of NMOS and 5 um of PMOS auxiliary width
+bring the fit to +0.010 mA/V^3, so they supply +0.504 mA/V^3 (section 7.5).
+The map gives about +500 uA/V^3 per um for an NMOS finger at the drawn Vgs
+of 0.64 V and Vds of 0.16 V, so 16 um should supply about +1.0 mA/V^3 by
+hand, twice the fit, for the same reason as above.
+
 ### 2.4 Current budget
 
 The table gives the budget against the 1.5 mA row. The LO load follows C V f
@@ -88,23 +101,19 @@ gates and about 24 fF of route, 94 fF in all, at 100 MHz from 1.8 V.
 
 | Part | Current (mA) | Source |
 |---|---|---|
-| Gm stage with its bias and CMFB | 0.58 | operating point at `tt`, section 6.1 |
-| two TIAs | 0.67 | 0.335 mA each at `tt`, section 4.3 |
+| Gm stage with its bias and CMFB | 0.415 | fit's operating point at `tt`, section 7.5 |
+| two TIAs | 0.63 | 0.315 mA each at `tt`, section 7.2 |
 | LO quad gates | 0.07 | 4 x 94 fF x 1.8 V x 100 MHz |
 | LO buffers and divide-by-4 | 0.05 | buffers a third of the gate load, counter at 400 MHz |
 | bias distribution from `iref` | 0.04 | mirrors to the Gm stage and TIAs |
-| total | 1.41 | against 1.5 mA |
+| total | 1.21 | against 1.5 mA |
 
-At `ff_cold` the Gm stage draws 0.60 mA and each TIA 0.347 mA, which takes
-the total to about 1.45 mA with the LO and bias as at `tt`. That leaves
-0.05 mA under the row, 0.10 mA short of the 0.15 mA that the plan keeps.
-The first core drew 1.42 mA at `tt` and about 1.50 mA at `ff_cold`. Its Gm
-stage lost about 0.06 mA at `tt` and 0.10 mA at `ff_cold` when its main
-devices moved under cascodes, since their replicas now see the same low Vds
-(section 6.2). The TIAs gained 0.03 mA each for the level shift. The pending
-row `plan:mixer:run:current_budget` holds the shortfall, and the Gm stage's
-move toward the reference's 400 uA is the lever. The DCOC DACs are a block
-of their own and are not in this sum.
+At `ff_cold` the Gm stage draws 0.428 mA and each TIA 0.326 mA. With the
+LO's C V f at 1.98 V the total is about 1.25 mA, 0.25 mA under the row and
+0.10 mA more than the 0.15 mA that the plan keeps. The second core drew
+1.41 mA at `tt` and about 1.45 mA at `ff_cold`, with its Gm stage at 0.58
+and 0.60 mA and each TIA at 0.335 and 0.347 mA. Section 7.2 gives the
+change. The DCOC DACs are a block of their own and are not in this sum.
 
 ### 2.5 Headroom of every stack (DR-9)
 
@@ -119,26 +128,26 @@ headroom`).
 
 | Corner | Stack | Devices | Drops (V) | Needed (V) | Spare (V) | Least margin (V) |
 |---|---|---|---|---|---|---|
-| `ss_hot` | main | Mp1, Mp9, Mn9, Mn1 | 0.307 + 0.500 + 0.359 + 0.446 | 0.711 | 0.909 | 0.119 (Mp1) |
-| `ss_hot` | NMOS auxiliary | Mn5, Mn3 | 0.712 + 0.097 | 0.154 | 1.466 | 0.655 (Mn5) |
-| `ss_hot` | PMOS auxiliary | Mp3, Mp5 | 0.080 + 0.730 | 0.144 | 1.476 | 0.666 (Mp5) |
-| `ss_hot` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.309 + 0.500 + 0.359 + 0.446 | 0.636 | 0.984 | 0.172 (Mn9) |
-| `ss_hot` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.721 + 0.463 + 0.434 | 1.065 | 0.555 | 0.211 (Mb3) |
-| `ss_hot` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.285 + 0.435 + 0.448 + 0.447 | 0.894 | 0.726 | 0.165 (Mq1) |
-| `ss_hot` | PMOS bias | Mpr, Mpc, Mb5 | 0.306 + 0.546 + 0.764 | 0.957 | 0.663 | 0.118 (Mpr) |
-| `ss_cold` | main | Mp1, Mp9, Mn9, Mn1 | 0.343 + 0.465 + 0.408 + 0.398 | 0.478 | 1.142 | 0.201 (Mp1) |
-| `ss_cold` | NMOS auxiliary | Mn5, Mn3 | 0.617 + 0.192 | 0.229 | 1.391 | 0.580 (Mn5) |
-| `ss_cold` | PMOS auxiliary | Mp3, Mp5 | 0.372 + 0.439 | 0.416 | 1.204 | 0.395 (Mp5) |
-| `ss_cold` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.345 + 0.465 + 0.408 + 0.398 | 0.409 | 1.211 | 0.273 (Mp7) |
-| `ss_cold` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.967 + 0.274 + 0.377 | 1.207 | 0.413 | 0.193 (Mc1) |
-| `ss_cold` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.306 + 0.370 + 0.540 + 0.399 | 0.681 | 0.939 | 0.216 (Mq1) |
-| `ss_cold` | PMOS bias | Mpr, Mpc, Mb5 | 0.351 + 0.734 + 0.531 | 1.036 | 0.584 | 0.209 (Mpr) |
+| `ss_hot` | main | Mp1, Mp9, Mn9, Mn1 | 0.309 + 0.494 + 0.368 + 0.443 | 0.648 | 0.972 | 0.137 (Mp1) |
+| `ss_hot` | NMOS auxiliary | Mn5, Mn3 | 0.715 + 0.099 | 0.153 | 1.467 | 0.661 (Mn5) |
+| `ss_hot` | PMOS auxiliary | Mp3, Mp5 | 0.080 + 0.726 | 0.143 | 1.477 | 0.662 (Mp5) |
+| `ss_hot` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.311 + 0.494 + 0.368 + 0.443 | 0.577 | 1.043 | 0.196 (Mn9) |
+| `ss_hot` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.723 + 0.460 + 0.435 | 1.068 | 0.552 | 0.211 (Mb3) |
+| `ss_hot` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.312 + 0.429 + 0.431 + 0.444 | 0.860 | 0.760 | 0.192 (Mq1) |
+| `ss_hot` | PMOS bias | Mpr, Mpc, Mb5 | 0.305 + 0.523 + 0.789 | 0.920 | 0.700 | 0.132 (Mpr) |
+| `ss_cold` | main | Mp1, Mp9, Mn9, Mn1 | 0.344 + 0.458 + 0.417 + 0.395 | 0.435 | 1.185 | 0.215 (Mp1) |
+| `ss_cold` | NMOS auxiliary | Mn5, Mn3 | 0.622 + 0.193 | 0.228 | 1.392 | 0.587 (Mn5) |
+| `ss_cold` | PMOS auxiliary | Mp3, Mp5 | 0.370 + 0.435 | 0.414 | 1.206 | 0.391 (Mp5) |
+| `ss_cold` | CMFB source | Mp7, Mp9, Mn9, Mn1 | 0.346 + 0.458 + 0.417 + 0.395 | 0.365 | 1.255 | 0.287 (Mp7) |
+| `ss_cold` | CMFB amplifier | Mc3, Mc1, Mb3 | 0.969 + 0.271 + 0.379 | 1.211 | 0.409 | 0.189 (Mc1) |
+| `ss_cold` | NMOS bias | Mq1, Rcn, Mnc, Mnr | 0.327 + 0.364 + 0.529 + 0.396 | 0.657 | 0.963 | 0.237 (Mq1) |
+| `ss_cold` | PMOS bias | Mpr, Mpc, Mb5 | 0.350 + 0.718 + 0.549 | 1.008 | 0.612 | 0.220 (Mpr) |
 
 Every stack keeps at least 0.41 V to spare at the slow-cold crossing, and
-every saturated device at least 0.118 V above its saturation voltage, Mpr
+every saturated device at least 0.132 V above its saturation voltage, Mpr
 and Mp1 at `ss_hot` being the nearest. The cascodes of section 6.2 raised
-the main stack's need at `ss_hot` from 0.329 to 0.711 V, and it keeps 0.909
-V to spare. The tightest stack is the CMFB amplifier, whose input sees
+the main stack's need at `ss_hot` from 0.329 to 0.711 V on the second core,
+and the stage as drawn now needs 0.648 V there and keeps 0.972 V to spare. The tightest stack is the CMFB amplifier, whose input sees
 (Vout + VDD)/2 rather than Vout for that reason (section 3.2). A shared input DC would have put the two
 gate-source drops of the main devices in one stack, 0.887 + 0.808 = 1.695 V
 at `ss_hot` and 0.923 + 1.030 = 1.953 V at `ss_cold`, both above the 1.62 V
@@ -176,15 +185,15 @@ shift the threshold with the instance width.
 
 | Devices | Role | Finger W x m, L (um) | Bias at `tt` |
 |---|---|---|---|
-| Mn1-2 | main NMOS, saturation | 1 x 10, 0.15 | 223 uA from replica Mnr |
-| Mp1-2 | main PMOS, saturation | 5 x 7, 0.15 | 177 uA from replica Mpr |
-| Mn9-10 | NMOS cascodes | 3 x 10, 0.5 | gate 0.4 V above vbn, across XRCN |
-| Mp9-10 | PMOS cascodes, pfet_01v8_lvt | 5 x 18, 0.35 | gate shared with replica Mpr |
-| Mn3-4 | auxiliary NMOS, near threshold | 1 x 8, 0.15 | gate from replica Mng at 1.25 uA/um |
-| Mp3-4 | auxiliary PMOS, near threshold | 5 x 2, 0.15 | gate from replica Mpg at 0.25 uA/um |
-| Mn5-6 | NMOS limiters of the auxiliary Vds | 1 x 8, 0.15 | gate from replica stack Mna, Mnl |
-| Mp5-6 | PMOS limiters of the auxiliary Vds | 5 x 2, 0.15 | gate from replica stack Mpa, Mpl |
-| Mp7-8 | CMFB current sources, under Mp9-10 | 5 x 6, 0.15 | 57 uA, gate from the CMFB amplifier |
+| Mn1-2 | main NMOS, saturation | 1 x 8, 0.15 | 144 uA from replica Mnr |
+| Mp1-2 | main PMOS, saturation | 5 x 6, 0.15 | 122 uA from replica Mpr |
+| Mn9-10 | NMOS cascodes | 3 x 8, 0.5 | gate 0.42 V above vbn, across XRCN |
+| Mp9-10 | PMOS cascodes, pfet_01v8_lvt | 5 x 15, 0.35 | gate shared with replica Mpr |
+| Mn3-4 | auxiliary NMOS, near threshold | 1 x 16, 0.15 | gate from replica Mng at 0.625 uA/um |
+| Mp3-4 | auxiliary PMOS, near threshold | 5 x 1, 0.15 | gate from replica Mpg at 0.25 uA/um |
+| Mn5-6 | NMOS limiters of the auxiliary Vds | 1 x 16, 0.15 | gate from replica stack Mna, Mnl |
+| Mp5-6 | PMOS limiters of the auxiliary Vds | 5 x 1, 0.15 | gate from replica stack Mpa, Mpl |
+| Mp7-8 | CMFB current sources, under Mp9-10 | 5 x 4, 0.15 | 21 uA, gate from the CMFB amplifier |
 
 Every gate is AC coupled from its input through 2 pF of cap_mim_m3_1 (31.5 x
 31.5 um) and biased through 100 kohm of res_high_po (0.35 x 99 um), so each
@@ -196,11 +205,11 @@ layout must plan for.
 ### 3.2 Bias and CMFB
 
 All bias comes from `iref` through NMOS mirror fingers of W 1 um, L 1 um and
-PMOS mirror fingers of W 5 um, L 0.35 um, 5 uA each. The main NMOS current is
-ten times that of its one-finger replica, and the main PMOS current seven
-times its own. Each replica sits under a replica of its cascode, so it sees
+PMOS mirror fingers of W 5 um, L 0.35 um, 5 uA each. Each one-finger
+replica takes 20 uA. The main NMOS current is about eight times that of its
+replica, and the main PMOS current about six times its own. Each replica sits under a replica of its cascode, so it sees
 the main device's Vds. The replica current of the NMOS side flows through
-XRCN, 16 kohm of res_high_po, which sets the NMOS cascode gate 0.4 V above
+XRCN, 21 kohm of res_high_po, which sets the NMOS cascode gate 0.42 V above
 the main gates' bias vbn. The PMOS cascodes are pfet_01v8_lvt devices whose
 gates share vbp with the replica. Their threshold lies about 0.35 V under
 that of the main pfet_01v8 devices, and that difference is the main PMOS
@@ -219,18 +228,22 @@ is eight res_high_po units. Two of 100 kohm sense the outputs and two of 100
 kohm pull the sense node to VDD, so the amplifier sees (Vout + VDD)/2, and
 four of 50 kohm divide VDD to 0.75 VDD as the reference. The first stage
 sensed through 50 kohm, which loaded each output as much as its devices did. This keeps the NMOS input pair's tail in
-saturation at 1.62 V. Mp7-8 run at the density of the amplifier's diode load,
-so the output sits at VDD/2 without systematic offset. A 10 uA step of common
+saturation at 1.62 V. Mp7-8 carry what the main PMOS devices lack of the NMOS
+side's current, 21 uA at `tt`, and the outputs sit within 12 mV of VDD/2 at
+every corner of the fit of section 7.5. A 10 uA step of common
 mode current at each output moved the output by 2.5 mV at `tt` and settled
 within 100 ns, a one-off transient run that is not part of the study's
 Makefile.
 
 ### 3.3 Where the auxiliary devices work
 
-Sections 3.3 to 3.6 give the study of the first stage, which had no
-cascodes and 50 kohm sense units. Their tables were not run again on the
-stage as drawn now. The sizing of the auxiliary devices on the whole core
-will replace them, and until then they stand as the first stage's record.
+Sections 3.3 to 3.7 give the study of the first stage, which had no
+cascodes, 50 kohm sense units and main devices at 0.64 mA. Their tables
+were not run again on the stage as drawn now, and they stand as the first
+stage's record. They ran ngspice without the kit's ngbehavior=hsa, with
+which the ff models read differently, so their `ff_cold` and `ff_hot` rows
+are not those of the kit as `signoff` runs it. Section 7 gives the stage as
+drawn now and its sizing on the whole core, with that line set.
 
 The reference biases its auxiliary devices in deep triode for a positive
 gm''. The kit's models give no such term there. The table gives the
@@ -421,8 +434,8 @@ The `startup` bench needs no end of the envelope and runs 2.4 ns pulses with
 ### 4.3 TIA and OTA
 
 Each TIA is an RC-feedback stage around a two-stage Miller OTA,
-`blocks/mixer/schematic/tia.spice` and `ota.spice`. Rf is 7.0 kohm of
-res_high_po (1.41 um wide, 29.2 um long), Cf 50 pF of cap_mim_m3_1, and a
+`blocks/mixer/schematic/tia.spice` and `ota.spice`. Rf is 9.45 kohm of
+res_high_po (1.41 um wide, 39.8 um long), Cf 37.1 pF of cap_mim_m3_1, and a
 10 pF capacitor between the TIA inputs filters the LO harmonics. The OTA has
 a low-threshold PMOS input pair (pfet_01v8_lvt, L 1 um), because the input
 common mode sits near 0.5 V and a pfet_01v8 of L 1 um needs about 1.26 V of
@@ -431,22 +444,22 @@ first-stage loads are NMOS of L 1 um whose common mode two 100 kohm resistors
 hold. The second stage mirrors them at four times their current and half
 their density, and a 4 pF Miller capacitor with a 2 kohm zero resistor
 compensates it. The table gives its currents and its loop at `tt`, from the
-operating point and AC runs of section 6.1.
+operating point and AC runs of sections 6.1 and 7.2.
 
 | Part | Value |
 |---|---|
 | first stage | 36 uA tail, 18 uA a side |
-| second stage | 130 uA a side from the PMOS sources, 73 uA in the mirror, 17 uA in the CMFB sink and 39 uA through Rf to the level-shift sink |
+| second stage | 120 uA a side from the PMOS sources, 73 uA in the mirror, 17 uA in the CMFB sink and 29 uA through Rf to the level-shift sink |
 | CMFB amplifier and references | 10 uA each |
-| total, each TIA | 335 uA at `tt`, 347 uA at `ff_cold` |
+| total, each TIA | 315 uA at `tt`, 326 uA at `ff_cold` |
 | loop gain in place | 36.7 dB at 100 kHz and 32.8 dB at 160 kHz with the quads' Rs, unity at 5.4 MHz, 79 degrees of phase margin |
 
-Each TIA input carries a 40 uA NMOS sink of L 3 um, so 40 uA flows through
+Each TIA input carries a 30 uA NMOS sink of L 3 um, so 30 uA flows through
 each Rf from the output to the input. The outputs therefore sit 0.28 V
 above the inputs, and the CMFB holds them at 10 uA times 78 kohm, 0.77 V at
 `tt`, with the inputs near 0.5 V. By hand their noise current, about
-1.6 pA/rtHz each, equals that of Rf and is under a quarter of the Gm
-stage's output noise current. The output stage's
+1.4 pA/rtHz each, is near that of Rf, 1.3 pA/rtHz, and about a quarter of
+the Gm stage's output noise current. The output stage's
 common mode is held by a PMOS-input CMFB amplifier that drives NMOS sinks at
 the outputs.
 
@@ -840,50 +853,50 @@ The readings ran on these netlists of `mixer_core`, named by the digest that `ba
 
 | Core | Netlist digest |
 |---|---|
-| aux_half_width | `4c38a11ce3dc4e59` |
-| intact | `12b0343a0a91d0eb` |
+| aux_half_width | `a68e4119fd3ddacf` |
+| intact | `b899681af5028b3c` |
 
 The table gives `iip3_im3_dbm`, from IM3 alone, in dBm, per corner, core, setting and path.
 
 | Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +22.62 | +15.99 | +15.96 | +22.27 | +15.57 | 7.05 | +15.57 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +22.52 | +15.91 | +15.90 | +22.25 | +15.57 | 6.95 | +15.57 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +18.70 | +12.21 | +12.24 | +17.55 | +13.13 | 6.49 | +12.21 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +18.78 | +12.19 | +12.22 | +17.57 | +13.13 | 6.59 | +12.19 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +14.56 | +15.28 | +16.00 | +14.49 | +11.11 | 4.89 | +9.67 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +14.55 | +15.28 | +15.90 | +14.49 | +11.10 | 4.80 | +9.75 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +19.58 | +14.65 | +14.64 | +19.47 | +14.38 | 5.20 | +14.38 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +19.55 | +14.59 | +14.59 | +19.43 | +14.38 | 5.17 | +14.38 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | if_i | +15.82 | +25.79 | +30.23 | +15.84 | +17.05 | 14.41 | +1.41 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | if_q | +15.82 | +25.33 | +29.93 | +15.84 | +17.05 | 14.11 | +1.72 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +21.75 | +15.20 | +15.29 | +20.90 | +10.99 | 10.77 | +10.99 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +21.53 | +15.18 | +15.26 | +20.77 | +10.99 | 10.54 | +10.99 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +20.86 | +22.75 | +23.91 | +20.39 | +20.08 | 3.83 | +17.03 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +20.86 | +22.67 | +23.95 | +20.39 | +20.09 | 3.85 | +17.01 |
+| `ff_cold` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +16.07 | +17.69 | +17.23 | +15.99 | +15.93 | 1.77 | +14.30 |
+| `ff_cold` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +16.06 | +17.67 | +17.19 | +15.98 | +15.93 | 1.74 | +14.32 |
 
 The table gives `iip3_dbm`, with the fifth-order bound, in dBm, per corner, core, setting and path.
 
 | Corner | Core | Setting | Path | own | step/3 | step/9 | reltol/3 | reltol/9 | Band | Reading less band |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +13.27 | +14.52 | +15.43 | +13.08 | +12.14 | 3.28 | +9.99 |
-| `tt` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +13.24 | +14.49 | +15.36 | +13.10 | +12.19 | 3.17 | +10.06 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +15.32 | +10.58 | +10.51 | +14.53 | +8.20 | 7.12 | +8.20 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +14.97 | +10.57 | +10.48 | +14.43 | +8.20 | 6.76 | +8.20 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +11.29 | +13.60 | +15.13 | +11.23 | +8.19 | 6.95 | +4.35 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +11.30 | +13.59 | +15.03 | +11.24 | +8.15 | 6.88 | +4.42 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +13.07 | +13.53 | +14.16 | +12.62 | +11.65 | 2.50 | +10.57 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +13.07 | +13.50 | +14.12 | +12.61 | +11.68 | 2.43 | +10.63 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | if_i | +11.44 | +18.95 | +23.41 | +11.52 | +12.53 | 11.97 | -0.52 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | if_q | +11.46 | +19.10 | +23.22 | +11.53 | +12.56 | 11.76 | -0.30 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +16.08 | +15.03 | +14.85 | +15.06 | +7.38 | 8.70 | +7.38 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +16.11 | +15.03 | +14.77 | +14.88 | +7.36 | 8.74 | +7.36 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_i | +18.02 | +17.44 | +22.38 | +18.00 | +17.12 | 5.25 | +12.77 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 (bench) | if_q | +18.05 | +17.54 | +22.31 | +18.01 | +17.14 | 5.17 | +12.89 |
+| `ff_cold` | aux_half_width | 0.1 ns at reltol 1e-4 | if_i | +14.73 | +15.52 | +16.82 | +14.88 | +14.57 | 2.25 | +12.48 |
+| `ff_cold` | aux_half_width | 0.1 ns at reltol 1e-4 | if_q | +14.74 | +15.59 | +16.73 | +14.88 | +14.58 | 2.15 | +12.59 |
 
 The table gives the run of each reading, the floor study case of that name, with its CPU seconds and its time points beyond the grid's count.
 
 | Corner | Core | Setting | own | step/3 | step/9 | reltol/3 | reltol/9 |
 |---|---|---|---|---|---|---|---|
-| `tt` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04`, 793 s, +0 | `real_smooth_33ps_1e-04`, 1987 s, +0 | `real_smooth_11ps_1e-04`, 6554 s, +0 | `real_smooth_100ps_3.3e-05`, 813 s, +0 | `real_smooth_100ps_1.1e-05`, 819 s, +0 |
-| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ss_hot`, 671 s, +0 | `real_smooth_33ps_1e-04_ss_hot`, 2070 s, +0 | `real_smooth_11ps_1e-04_ss_hot`, 6703 s, +0 | `real_smooth_100ps_3.3e-05_ss_hot`, 732 s, +0 | `real_smooth_100ps_1.1e-05_ss_hot`, 806 s, +0 |
-| `ff_cold` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold`, 829 s, +0 | `real_smooth_33ps_1e-04_ff_cold`, 2034 s, +0 | `real_smooth_11ps_1e-04_ff_cold`, 6427 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold`, 839 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold`, 831 s, +0 |
-| `tt` | aux_half_width | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_half`, 750 s, +0 | `real_smooth_33ps_1e-04_half`, 2020 s, +0 | `real_smooth_11ps_1e-04_half`, 6619 s, +0 | `real_smooth_100ps_3.3e-05_half`, 778 s, +0 | `real_smooth_100ps_1.1e-05_half`, 808 s, +0 |
+| `tt` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04`, 928 s, +0 | `real_smooth_33ps_1e-04`, 2402 s, +0 | `real_smooth_11ps_1e-04`, 6211 s, +0 | `real_smooth_100ps_3.3e-05`, 824 s, +0 | `real_smooth_100ps_1.1e-05`, 807 s, +0 |
+| `ss_hot` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ss_hot`, 834 s, +0 | `real_smooth_33ps_1e-04_ss_hot`, 2412 s, +0 | `real_smooth_11ps_1e-04_ss_hot`, 6520 s, +0 | `real_smooth_100ps_3.3e-05_ss_hot`, 792 s, +0 | `real_smooth_100ps_1.1e-05_ss_hot`, 736 s, +0 |
+| `ff_cold` | intact | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold`, 911 s, +0 | `real_smooth_33ps_1e-04_ff_cold`, 2598 s, +0 | `real_smooth_11ps_1e-04_ff_cold`, 6458 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold`, 815 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold`, 859 s, +0 |
+| `ff_cold` | aux_half_width | 0.1 ns at reltol 1e-4 | `real_smooth_100ps_1e-04_ff_cold_half`, 930 s, +0 | `real_smooth_33ps_1e-04_ff_cold_half`, 2465 s, +0 | `real_smooth_11ps_1e-04_ff_cold_half`, 6061 s, +0 | `real_smooth_100ps_3.3e-05_ff_cold_half`, 900 s, +0 | `real_smooth_100ps_1.1e-05_ff_cold_half`, 900 s, +0 |
 
-The table gives the half-width fault's drop in `iip3_im3_dbm` at `tt` on each setting against twice the larger band of the two cores (DR-46).
+The table gives the half-width fault's drop in `iip3_im3_dbm` at `ff_cold` on each setting against twice the larger band of the two cores (DR-46).
 
 | Setting | Path | Intact | Band | Half width | Band | Drop | Twice the larger band | Counts |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 ns at reltol 1e-4 | if_i | +22.62 | 7.05 | +19.58 | 5.20 | +3.04 | 14.11 | no |
-| 0.1 ns at reltol 1e-4 | if_q | +22.52 | 6.95 | +19.55 | 5.17 | +2.97 | 13.90 | no |
+| 0.1 ns at reltol 1e-4 | if_i | +20.86 | 3.83 | +16.07 | 1.77 | +4.79 | 7.65 | no |
+| 0.1 ns at reltol 1e-4 | if_q | +20.86 | 3.85 | +16.06 | 1.74 | +4.80 | 7.70 | no |
 <!-- band table ends -->
 
 The table command takes at each corner the cheapest setting whose guarded
@@ -1182,3 +1195,161 @@ that kept the sinks but biased them from the first-stage loads' gate, which
 turns them off with the pair, read 871 mV at worst in a one-off run on the
 same earlier Gm stage. The patch keeps the first variant, which names the
 two paths that it removes.
+
+## 7. Gm stage at the reference's current
+
+### 7.1 Hand calculations
+
+The reference's Gm stage takes 400 uA, and the second core's took 0.58 mA
+at `tt`, with its main devices at gm/Id of 9.7 (NMOS) and 9.8 (PMOS). At a
+fixed gm a higher gm/Id takes less current, but the main devices' current
+density also sets the sign of their third-order term. The table gives the
+stage without auxiliary devices at `tt` for five pairs of densities, from
+one-off runs of the fit of section 7.5 outside the Makefile. Each pair
+draws the main fingers that give about 400 to 440 uA, except the second
+core's.
+
+| NMOS density (uA/um) | PMOS density (uA/um) | Main fingers, NMOS and PMOS | Stage current (uA) | Fit Gm (mS) | a3 (mA/V^3) | Fit IIP3 (dBm) |
+|---|---|---|---|---|---|---|
+| 22.3 | 5.1 | 10 x 1 um, 7 x 5 um | 573 | 1.77 | -1.059 | 13.5 |
+| 25 | 5 | 7 x 1 um, 5 x 5 um | 439 | 1.25 | -0.737 | 13.6 |
+| 20 | 4 | 8 x 1 um, 6 x 5 um | 405 | 1.29 | -0.494 | 15.4 |
+| 15 | 3 | 12 x 1 um, 8 x 5 um | 434 | 1.52 | -0.011 | 33.4 |
+| 10 | 2.5 | 16 x 1 um, 10 x 5 um | 414 | 1.60 | +1.065 | 13.0 |
+
+At 22 to 25 uA/um the term is negative, near 15 uA/um the stage nulls
+itself without any auxiliary device, and at 10 uA/um the term is positive.
+The auxiliary devices near threshold add a positive term (section 3.3), so
+they can cancel only a main term that is negative, and a stage at its own
+null would leave them nothing to carry and the half-width fault nothing to
+drop. The main devices therefore move to 20 and 4 uA/um, where gm/Id rises
+to 10.6 for both at `tt` and a3 stays negative, and the auxiliary devices
+carry the null.
+
+The Gm of section 2.1 falls with the current. By hand, half the sum of the
+main devices' gm falls from 1.953 to 1.410 mS at `tt`, which costs 2.83 dB
+of gain. Rf rises from 7.0 to 9.45 kohm, which gives back 2.61 dB, and Cf
+falls from 50.0 to 37.1 pF, so the pole stays at 454 kHz. The level-shift
+sinks of section 4.3 fall from 40 to 30 uA so that the outputs stay 0.28 V
+above the inputs, and the output stage's PMOS sources from 130 to 120 uA a
+side. The Gm stage falls from 0.583 to 0.415 mA at `tt` and each TIA from
+0.335 to 0.315 mA, which frees 0.21 mA (section 2.4).
+
+### 7.2 Design change
+
+The table gives what changed from the second core. Section 3.1 gives every
+device of the stage as drawn now.
+
+| Part | Second core | Now |
+|---|---|---|
+| Mn1-2, main NMOS | 10 x 1 um at 22.3 uA/um | 8 x 1 um at 20 uA/um |
+| Mp1-2, main PMOS | 7 x 5 um at 5 uA/um | 6 x 5 um at 4 uA/um |
+| Mn9-10 and Mp9-10, cascodes | 10 x 3 um and 18 x 5 um | 8 x 3 um and 15 x 5 um |
+| main replicas Mnr and Mpr | 25 uA each | 20 uA each, XRCN 21 kohm |
+| Mp7-8, CMFB sources | 6 x 5 um, 57 uA | 4 x 5 um, 21 uA |
+| Mn3-4 and Mn5-6, NMOS auxiliary and limiters | 8 x 1 um | 16 x 1 um |
+| Mng, NMOS gate replica | 4 x 1 um, 1.25 uA/um | 8 x 1 um, 0.625 uA/um |
+| Mna and Mnl, NMOS limiter replicas | 8 x 1 um | 16 x 1 um |
+| Mp3-4 and Mp5-6, PMOS auxiliary and limiters | 2 x 5 um | 1 x 5 um |
+| Rf | 7.0 kohm, 1.41 x 29.2 um | 9.45 kohm, 1.41 x 39.8 um |
+| Cf | 50.0 pF, 158 x 158 um | 37.1 pF, 136 x 136 um |
+| level-shift sinks | 40 uA, 8 x 1 um at L 3 um | 30 uA, 6 x 1 um at L 3 um |
+| output stage PMOS sources | 130 uA a side | 120 uA a side |
+
+The limiter replicas keep twice the gate replica's fingers, so each
+auxiliary device still carries half its saturated current (section 3.2).
+The TIA alone draws 315 uA at `tt`, 304 uA at `ss_hot` and 326 uA at
+`ff_cold`, with its outputs at 0.773, 0.846 and 0.692 V and its inputs at
+0.495, 0.523 and 0.460 V, from the operating points of `python3 backend.py
+table`.
+
+### 7.3 Sizing on the whole core
+
+<<SIZING>>
+
+### 7.4 Bands of the points that the choice rests on
+
+<<BANDS>>
+
+### 7.5 Fit, its bias condition and the two-tone
+
+The table gives the DC fit of the stage as drawn now with full, half and
+no auxiliary width at each corner, from `make -C blocks/mixer/study
+gm-fit`. The fit and every other run of the Gm stage study now set the
+kit's ngbehavior=hsa, as `signoff` does. The current includes the stage's
+bias and the 10 uA reference.
+
+| Auxiliary | Corner | Current (uA) | NMOS side less PMOS side (uA) | Gm (mS) | a3 (mA/V^3) | Fit IIP3 (dBm) | Two-tone from the fit at -25 dBm (dBm) |
+|---|---|---|---|---|---|---|---|
+| full | `tt` | 415 | 4.5 | 1.337 | +0.010 | 32.5 | 31.1 |
+| full | `ss_hot` | 400 | 3.6 | 1.164 | -0.340 | 16.6 | 16.5 |
+| full | `ff_cold` | 428 | 5.9 | 1.563 | -0.001 | 42.1 | 33.5 |
+| full | `ss_cold` | 366 | 3.8 | 1.464 | -0.207 | 19.7 | 20.0 |
+| full | `ff_hot` | 417 | 4.4 | 1.208 | -0.278 | 17.6 | 17.7 |
+| half | `tt` | 410 | 4.5 | 1.312 | -0.231 | 18.8 | 18.9 |
+| half | `ss_hot` | 394 | 3.6 | 1.140 | -0.350 | 16.4 | 16.4 |
+| half | `ff_cold` | 422 | 5.9 | 1.533 | -0.432 | 16.8 | 16.8 |
+| half | `ss_cold` | 361 | 3.8 | 1.433 | -0.571 | 15.2 | 15.3 |
+| half | `ff_hot` | 413 | 4.4 | 1.193 | -0.394 | 16.1 | 16.1 |
+| none | `tt` | 405 | 4.5 | 1.285 | -0.494 | 15.4 | 15.4 |
+| none | `ss_hot` | 390 | 3.5 | 1.120 | -0.500 | 14.8 | 14.7 |
+| none | `ff_cold` | 418 | 5.9 | 1.504 | -0.738 | 14.3 | 14.4 |
+| none | `ss_cold` | 358 | 3.8 | 1.413 | -0.839 | 13.5 | 13.6 |
+| none | `ff_hot` | 406 | 4.4 | 1.165 | -0.563 | 14.4 | 14.4 |
+
+The fit places the null at `tt` and `ff_cold`, where a3 lies within 0.01
+mA/V^3 of zero. At `ss_hot`, `ss_cold` and `ff_hot` the auxiliary devices
+supply 0.16, 0.63 and 0.29 mA/V^3 against main terms of 0.50, 0.84 and 0.56
+mA/V^3, so the fit rises by 1.9, 6.2 and 3.2 dB over the stage without
+them. The hot corners keep most of the main term because the auxiliary
+devices' Vds falls to 0.10 and 0.14 V there (section 7.6), where the map of
+section 3.3 gives them less of their positive term.
+
+The fit sits at the stage's own bias when the 0 V source between the
+outputs carries at most 1 % of the NMOS branch current at zero input, with
+the CMFB closed (DR-28, DR-41). `study.py fit` checks that for every state
+and corner with `gm_fit.check_bias` and fails after its table where one
+misses. The NMOS and PMOS sides are not compared, since they differ by the
+CMFB sense current, 3.5 to 5.9 uA a side. Every fit of the table passes,
+and the source carries under 1e-15 A, because the netlist is symmetric and
+no mismatch is simulated. `tests/test_gm_study.py` holds the check's cases
+just under and just past 1 % in both senses, a branch that counts its
+auxiliary device, and a missing, zero or unreadable current.
+
+### 7.6 Where the auxiliary devices work
+
+The table gives each auxiliary device's operating point at each corner,
+from `make -C blocks/mixer/study region`. The saturation voltage is the
+one that the kit's model reports, and a device is in triode where its Vds
+lies below it. Vgs and Vds are magnitudes, Vsg and Vsd for Mp3. Mn4 and Mp4
+mirror Mn3 and Mp3.
+
+| Corner | Device | Vgs (V) | Vds (V) | Saturation voltage (V) | Current (uA) | Region |
+|---|---|---|---|---|---|---|
+| `tt` | Mn3 | 0.636 | 0.160 | 0.047 | 5.05 | saturation |
+| `tt` | Mp3 | 0.646 | 0.259 | 0.053 | 0.63 | saturation |
+| `ss_hot` | Mn3 | 0.629 | 0.099 | 0.057 | 4.99 | saturation |
+| `ss_hot` | Mp3 | 0.574 | 0.080 | 0.065 | 0.66 | saturation |
+| `ff_cold` | Mn3 | 0.649 | 0.222 | 0.035 | 5.09 | saturation |
+| `ff_cold` | Mp3 | 0.731 | 0.482 | 0.040 | 0.55 | saturation |
+| `ss_cold` | Mn3 | 0.722 | 0.193 | 0.036 | 4.28 | saturation |
+| `ss_cold` | Mp3 | 0.867 | 0.370 | 0.043 | 0.55 | saturation |
+| `ff_hot` | Mn3 | 0.564 | 0.143 | 0.055 | 5.14 | saturation |
+| `ff_hot` | Mp3 | 0.430 | 0.164 | 0.062 | 0.69 | saturation |
+
+Neither auxiliary device is in triode at any corner. Near threshold the
+model's saturation voltage is only 35 to 65 mV, a few thermal voltages,
+while the limiters hold Vds at 0.08 to 0.48 V. So the devices work near
+threshold in saturation, with the limiters keeping Vds low but above
+saturation, as REDPAL Architecture, section 5.2, words it. The reference's
+deep triode is not used, for the reason of section 3.3. Mn3 carries 4.3 to
+5.1 uA a side and Mp3 0.55 to 0.69 uA, half the current that the gate
+replica's density would give without the limiter.
+
+### 7.7 Guarantee and the half-width fault
+
+<<FAULT>>
+
+### 7.8 Cost levers, budget and crossings
+
+<<LEVERS>>
