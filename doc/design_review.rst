@@ -379,12 +379,14 @@ pending row.
        levels, about 33 CPU minutes, and catches nothing that the tt
        guarantee row does not.
      - blocks release
-     - One entry on ``spec:iip3_guarantee_tt``, with its closing figure
+     - One entry on the guarantee row, first ``spec:iip3_guarantee_tt``
+       and now ``spec:iip3_guarantee_ff_cold``, with its closing figure
        recorded.
      - built, not caught
-     - ``mixer:faults:aux_half_width``. The fault reruns tt alone on the
-       1/30 ns grid, 26.0 CPU minutes in the study, and reads +12.45 dBm
-       from IM3 alone, which meets the row.
+     - ``mixer:faults:aux_half_width``. The fault reruns ff_cold alone on
+       the 0.1 ns grid, 930 CPU s in the study, and its reading less its
+       band, +14.32 dBm, clears the row's +13 dBm (FM I/Q Passive Mixer
+       Design Note, section 7.7).
    * - DR-28
      - Forcing both Gm outputs opens the CMFB loop, so the fit is taken at a
        bias the block never has, about 150 uA off on a 250 uA branch for a
@@ -738,6 +740,15 @@ covers it.
      - The Gm stage brought toward the reference's 400 uA with its
        linearity carried by the auxiliary devices, and the stage without
        them and at half width shown above the floor of the bench's setting.
-     - <<DR42STATUS>>
-     - <<DR42COVER>>
+     - built on the schematic, the fault not caught
+     - The sizing and band tables of FM I/Q Passive Mixer Design Note,
+       sections 7.3 and 7.4, from ``make -C blocks/mixer/study sizing`` and
+       ``bands``, and ``tests/test_sizing_study.py``. The stage draws 0.415
+       mA at tt. At ff_cold the bench's grid reads +20.86 dBm intact,
+       +16.06 dBm at half width and +12.78 dBm without auxiliary devices,
+       IM3 at -92, -82 and -76 dBc. At tt it reads the intact core at its
+       floor, and the cancellation shows only on the finer grids, +29.9
+       against +15.2 dBm. The fault's drop of 4.8 dB at ff_cold lies under
+       twice the larger band, 7.7 dB, so pending row
+       ``mixer:faults:aux_half_width`` stays.
 

@@ -36,6 +36,11 @@ ron:
 region:
 	$(PYTHON) study.py region
 
+# Auxiliary sizing on the whole core's iip3 deck at the study's five corners
+sizing:
+	$(PYTHON) sizing.py run --workers $(WORKERS)
+	$(PYTHON) sizing.py table
+
 # IIP3 bench floor against its cost, and the bypass lever on conv and bw
 floor:
 	$(PYTHON) floor.py run --workers $(WORKERS)

@@ -205,15 +205,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="auxiliary sizing on the whole core")
     commands = parser.add_subparsers(dest="command", required=True)
     runs = commands.add_parser("run")
-    runs.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
-    runs.add_argument("--states", nargs="+", default=["full"], choices=STATES)
+    runs.add_argument("--points", nargs="+", choices=list(POINTS))
+    runs.add_argument("--states", nargs="+", choices=STATES)
     runs.add_argument("--corners", nargs="+", default=list(ORDER), choices=ORDER)
     runs.add_argument("--workers", type=int, default=6)
     commands.add_parser("table")
     arguments = parser.parse_args(argv)
     if arguments.command == "run":
-        jobs = [(design, state, corner, floor.FINE) for design in arguments.points
-                for state in arguments.states for corner in arguments.corners]
+        # Every point at full width, and the drawn point at half and none,
+        # unless the points or states are named
+        pairs = ([(design, state) for design in arguments.points or POINTS
+                  for state in arguments.states or ["full"]]
+                 if arguments.points or arguments.states else
+                 [(design, "full") for design in POINTS] + [(DRAWN, "half"), (DRAWN, "none")])
+        jobs = [(design, state, corner, floor.FINE) for design, state in pairs
+                for corner in arguments.corners]
         with ThreadPoolExecutor(arguments.workers) as pool:
             list(pool.map(run, jobs))
     else:

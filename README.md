@@ -9,8 +9,8 @@ the mixer's DC offset. This release holds the library core, the
 primitive gallery, the schematic-level study of the mixer's Gm stage and the
 mixer core's schematic. The core is judged at every corner for gain, I/Q
 order, start-up, IF bandwidth and IIP3, the specification's IIP3 row on the
-figure that bounds the fifth-order part, and the guaranteed IIP3 at tt on the
-third-order products alone. Each IIP3 figure is also held at its row's limit
+figure that bounds the fifth-order part, and the guaranteed IIP3 at ff_cold on
+the third-order products alone. Each IIP3 figure is also held at its row's limit
 plus the band of the bench's simulator setting, and the bench's time points
 are held to its fixed grid. The two blocks are configured for sign-off but
 not drawn yet, and every part still missing stands in `signoff/pending`.

@@ -12,34 +12,34 @@ time of each sign-off run for information.
 ## 2. Runs
 
 The table lists the runs of one CI pass. The CPU seconds of each bench run
-come from the study runs of FM I/Q Passive Mixer Design Note, sections 5.4
-to 5.8, which run the same decks on the schematic of `mixer_core` with one
-thread, model loads included, beside up to nine other runs on eight cores.
-Each fault run reruns the row it targets at that row's corners. The pytest
-row is the user and system time of `make unit` on one core, and the gallery
-row is the gallery's `signoff run` in the eight-core run of section 3.
+come from the study runs of FM I/Q Passive Mixer Design Note, sections 5.8
+and 7.8, which run the same decks on the schematic of `mixer_core` with one
+thread, model loads included. Each fault run reruns the row it targets at
+that row's corners. The pytest row is the elapsed time of `make unit` in the
+CI run of the first commit of this change, and the gallery row is the
+gallery's `signoff run` in the eight-core run of section 3.
 
 | Run | Cell | Corners | Length each | CPU s each | CPU min |
 |---|---|---|---|---|---|
-| pytest, with the IIP3 decks, the short grid runs, the gate timing and the conv stand-in | none | none | fixed decks | not a rate | 1.5 |
+| pytest, with the IIP3 decks, the short grid runs, the gate timing and the conv stand-in | none | none | fixed decks | not a rate | 1.9 |
 | gallery sign-off | twelve primitives | none | DRC, LVS, extraction, four capacitance benches | not a rate | 0.4 |
-| `conv`, bypass | mixer_core | 3 | 15 us, 0.3 ns cap | 74 to 89 | 4.1 |
-| `bw`, bypass | mixer_core | 3 | 25 us, 0.3 ns cap | 136 to 153 | 7.2 |
-| `iip3` | mixer_core | 3 | 105 us on a 0.1 ns grid, 1.00 M points | 793, 671, 829 | 38.2 |
-| `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | about 144 | 7.2 |
-| fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 142 | 7.1 |
-| fault `aux_half_width`, reruns `iip3_guarantee_tt` | mixer_core | `tt` | 105 us on a 0.1 ns grid | 750 | 12.5 |
+| `conv`, bypass | mixer_core | 3 | 15 us, 0.3 ns cap | 110 to 125 | 6.0 |
+| `bw`, bypass | mixer_core | 3 | 25 us, 0.3 ns cap | 222 to 236 | 11.5 |
+| `iip3` | mixer_core | 3 | 105 us on a 0.1 ns grid, 1.00 M points | 928, 834, 911 | 44.6 |
+| `startup` | mixer_core | 3 | 3 cases of 10 us, 0.5 ns cap | about 234 | 11.7 |
+| fault `tia_no_startup`, reruns `startup` | mixer_core | 3 | 3 cases of 10 us | about 204 | 10.2 |
+| fault `aux_half_width`, reruns `iip3_guarantee_ff_cold` | mixer_core | `ff_cold` | 105 us on a 0.1 ns grid | 930 | 15.5 |
 | DAC sign-off | none yet | none | no bench runs yet | not a rate | 0.0 |
-| total | | | | | 78.4 |
+| total | | | | | 101.8 |
 
 The `iip3` corners are `tt`, `ss_hot` and `ff_cold` in that order, and
 their runs and the fault's are the band study's own runs of the core as
-drawn now, beside up to ten other runs (FM I/Q Passive Mixer Design Note,
-section 5.8). The cascoded Gm stage and the redesigned TIA cost about 1.4
-times the first core's rate on that grid. The `conv`, `bw` and `startup`
-rows keep the figures of the commits that last changed those decks. The
-mixer's run is counted at 76.5 CPU minutes, of which `iip3` and its fault
-take 50.7.
+drawn now (FM I/Q Passive Mixer Design Note, section 5.8). Every run of
+this table ran beside up to sixteen other runs on eight cores, and the
+`conv` runs took 110 to 125 CPU s there against 74 to 89 CPU s for the
+second core beside up to nine, so the count holds that crowding as well as
+the rates. The mixer's run is counted at 99.5 CPU minutes, of which `iip3` and its
+fault take 60.1.
 
 ## 3. Measured runs
 
@@ -64,9 +64,11 @@ project.
 
 ## 4. Over the aim
 
-The mixer's run is counted at 76.5 CPU minutes against the 60 it should
-take, so it misses by 16.5. All of CI is counted at 78.4 against 100. The
-measured runs of section 3 are of the first core, at 68.6 and 72.5 CPU
+The mixer's run is counted at 99.5 CPU minutes against the 60 it should
+take, so it misses by 39.5. All of CI is counted at 101.8 against 100. The
+counts of the core as drawn now were taken beside up to sixteen other runs,
+and the second core's counts, beside up to nine, came to 76.5 and 78.4.
+The measured runs of section 3 are of the first core, at 68.6 and 72.5 CPU
 minutes. The `iip3` bench at
 `tt` and its fault moved from the 1/30 ns grid to the 0.1 ns grid and saved
 about 32 CPU minutes. The outer corners moved from the 0.25 ns grid to the
@@ -100,16 +102,17 @@ per us with the pulse gates and the divide-by-4's 10 CPU s per us, with
 | DAC `linearity` and `carry` | dac_top | 3 | mismatch samples and carry codes | not a rate | about 25 |
 | total | | | | | 49 to 56 |
 
-With them CI reaches 127 to 134 CPU minutes on the schematic, before any
-extraction, against 100. The extraction factor that the remaining minutes
-absorb is the 98.1 minutes left after pytest and the gallery over the 126
-to 133 minutes of simulation, 0.74 to 0.78, so no extraction factor fits
-and the schematic rates alone miss the budget by 27 to 34 CPU minutes.
+With them CI reaches 151 to 158 CPU minutes on the schematic as counted,
+before any extraction, against 100. The 97.7 minutes left after pytest and
+the gallery cannot hold the 149 to 156 minutes of simulation, so no
+extraction factor fits and the schematic counts alone miss the budget by
+51 to 58 CPU minutes.
 
 The core as drawn now has its own band table, and its bench runs the 0.1
-ns grid at every corner, as counted in section 2. Its bands of 4.8 to 7.1
-dB leave the guarded rows 1.35 dB at worst, so no cheaper grid is open to
-it (FM I/Q Passive Mixer Design Note, section 5.8).
+ns grid at every corner, as counted in section 2. Its bands are 14.4, 10.8
+and 3.9 dB at `tt`, `ss_hot` and `ff_cold`, and the guarded rows miss at
+`tt`, so no cheaper grid is open to it (FM I/Q Passive Mixer Design Note,
+sections 5.8 and 7.4).
 
 The extracted rates of `mixer_core` and `mixer_top` are not measured. The
 pending row `plan:budget` stands until each bench is counted at its

@@ -452,7 +452,7 @@ operating point and AC runs of sections 6.1 and 7.2.
 | second stage | 120 uA a side from the PMOS sources, 73 uA in the mirror, 17 uA in the CMFB sink and 29 uA through Rf to the level-shift sink |
 | CMFB amplifier and references | 10 uA each |
 | total, each TIA | 315 uA at `tt`, 326 uA at `ff_cold` |
-| loop gain in place | 36.7 dB at 100 kHz and 32.8 dB at 160 kHz with the quads' Rs, unity at 5.4 MHz, 79 degrees of phase margin |
+| loop gain in place | 36.8 dB at 100 kHz and 32.7 dB at 160 kHz with the quads' Rs, unity at 5.1 MHz, 81 degrees of phase margin |
 
 Each TIA input carries a 30 uA NMOS sink of L 3 um, so 30 uA flows through
 each Rf from the output to the input. The outputs therefore sit 0.28 V
@@ -477,28 +477,30 @@ both paths (section 6.6).
 
 ### 4.4 Results on the schematic
 
-The table gives the rows that `signoff run signoff/mixer.toml` judged on the
+The table gives the rows that `signoff run signoff/mixer.toml` judges on the
 schematic of `mixer_core`, with the worst value over the paths and cases and
-its margin to the limit.
+its margin to the limit. The figures come from the study's runs of the
+benches' own decks, `conv` with bypass from `make -C blocks/mixer/study
+levers` and `startup` run the same way, which `.ci/run` repeats.
 
 | Row | Limit | `tt` | `ss_hot` | `ff_cold` | Margin |
 |---|---|---|---|---|---|
-| gain, I and Q (dB) | at least 18 | 20.67, 20.73 | 20.48, 20.55 | 20.65, 20.72 | 2.48 dB |
-| iq_imbalance, stretch (dB) | at most 0.2 | 0.068 | 0.078 | 0.069 | 0.122 dB |
+| gain, I and Q (dB) | at least 18 | 20.60, 20.67 | 20.47, 20.54 | 20.62, 20.69 | 2.47 dB |
+| iq_imbalance, stretch (dB) | at most 0.2 | 0.069 | 0.068 | 0.069 | 0.131 dB |
 | iq_order (deg) | 85 to 95 | 89.98 | 90.01 | 90.00 | 4.98 deg |
-| startup, worst case (mV) | at most 25 | 3.16 | 4.25 | 1.12 | 20.75 mV |
+| startup, worst case (mV) | at most 25 | 3.24 | 4.30 | 1.16 | 20.70 mV |
 
 The imbalance comes from the 25 ps on-time difference alone, since no mismatch
 is simulated, and sin(pi D) predicts 0.069 dB for duties of 24.675 and 24.925
 %. The three start-up cases settle to the same steady state within 1000 LO
 periods, so each path reads one value three times. The first core read
-21.47 dB of gain at `tt` and 20.85 dB at `ss_hot` before the redesign of
-section 6.
+21.47 dB of gain at `tt` and 20.85 dB at `ss_hot`, and the second core 20.67
+and 20.48 dB.
 
 The hand formula of section 2.1 takes Gm as half the sum of the main
-devices' gm at the operating point, 1.955 mS at `tt`, 1.665 mS at `ss_hot`
-and 2.355 mS at `ff_cold`. With each corner's Rf it gives 21.8 dB at all
-three, and the schematic reads 1.1 to 1.35 dB lower on the I path. The duty
+devices' gm at the operating point, 1.410 mS at `tt`, 1.209 mS at `ss_hot`
+and 1.701 mS at `ff_cold`. With each corner's Rf it gives 21.6, 21.7 and
+21.6 dB, and the schematic reads 1.0 to 1.2 dB lower on the I path. The duty
 of 24.68 % instead of 25 % takes 0.07 dB of it, and the rest goes to the
 switches, Cc, the auxiliary devices, the OTA's finite gain and the CMFB sense
 resistors. The comparison holds the gain within 2 dB of the hand value, which
@@ -512,10 +514,11 @@ at `tt`), 5.8 CPU s per us with a 0.3 ns cap (`conv` now, 263 s for 15 us at
 each of the three corners) and 4.8 CPU s per us with a 0.5 ns cap (`startup`,
 144 s for 30 us at `ss_hot`), all with one thread. The 0.3 ns cap moved the
 gain by 0.02 dB against the 0.1 ns cap. These rates are the first core's,
-and the core as drawn now ran `conv` in 102 to 109 CPU s at each corner and
-crossing beside other runs (section 6.5). The planted fault reran `startup`
-at all three corners and read 1288 mV at `ff_cold` on the first core, and
-1069 mV on the core as drawn now (section 6.6), against the 25 mV row. `signoff/budget.md`
+and the core as drawn now ran `conv` with bypass in 110 to 125 CPU s at each
+corner beside up to sixteen other runs (section 7.8). The planted fault reran
+`startup` at all three corners and read 1288 mV at `ff_cold` on the first
+core, 1069 mV on the second (section 6.6) and 1067 mV on the core as drawn
+now, in a one-off run of the patched deck, against the 25 mV row. `signoff/budget.md`
 counts every CI run.
 
 ## 5. IIP3 and bandwidth of the core
@@ -542,7 +545,7 @@ fifth-order part of each IM3 product by five times its IM5 neighbour (40 kHz
 beside 70 kHz, 190 kHz beside 160 kHz), since a memoryless a5 adds 25/8 a5 A^5
 to IM3 and 5/8 a5 A^5 to IM5, and reads the stronger side of |IM3| + 5 |IM5|.
 The specification's `iip3` row judges `iip3_dbm` at every corner, and the
-guarantee row `iip3_guarantee_tt`, the half-width fault and every comparison
+guarantee row `iip3_guarantee_ff_cold`, the half-width fault and every comparison
 judge `iip3_im3_dbm`, because the bound also counts the simulator's IM5. The
 bench also prints the stronger IM3 and IM5 products in dBc and the peak
 differential IF swing `swing_v`. The script refuses a trace whose tones are not
@@ -558,18 +561,20 @@ envelope's smallest gap of 20 ps and longest edge. `bw_post.py` finds the
 
 ### 5.2 Bandwidth
 
-The table gives the bandwidth that `signoff run signoff/mixer.toml` read on
-the schematic of `mixer_core` in `.ci/run` on a fresh clone of this change,
-beside the pole 1/(2 pi Rf Cf) of section 2.2 at each corner's Rf and Cf.
+The table gives the bandwidth of the `bw` bench's deck with bypass on the
+schematic of `mixer_core`, from `make -C blocks/mixer/study levers`, which
+`.ci/run` repeats, beside the pole 1/(2 pi Rf Cf) of section 2.2 at each
+corner's Rf and Cf.
 
 | Corner | Hand pole (kHz) | I (kHz) | Q (kHz) | Read over hand |
 |---|---|---|---|---|
-| `tt` | 455 | 469.3 | 470.6 | 1.03 |
-| `ss_hot` | 347 | 363.9 | 362.9 | 1.05 |
-| `ff_cold` | 615 | 628.6 | 627.5 | 1.02 |
+| `tt` | 454 | 470.7 | 471.2 | 1.04 |
+| `ss_hot` | 346 | 363.7 | 363.8 | 1.05 |
+| `ff_cold` | 614 | 629.1 | 630.3 | 1.02 |
 
-The row asks for 300 kHz, so the margin is 62.9 kHz at `ss_hot`. The core
-reads 2 to 5 % above the Rf Cf pole. The first core read 5 to 16 % below
+The row asks for 300 kHz, so the margin is 63.7 kHz at `ss_hot`. The core
+reads 2 to 5 % above the Rf Cf pole, as the second core did with Rf of 7.0
+kohm and Cf of 50 pF. The first core read 5 to 16 % below
 it, 328.3 kHz at worst at `ss_hot`, with 3 to 7 times less OTA loop gain in
 place (section 6.1). No run has separated what remains, the kit's Rf and Cf
 against their hand values and the OTA's finite gain-bandwidth. On the first
@@ -579,7 +584,7 @@ with the 0.3 ns step cap against 328.36 kHz at 0.1 ns.
 ### 5.3 IIP3
 
 The table gives the figures of the `iip3` bench at each corner on the core
-as drawn now. They are the own readings of the band table of section 5.8,
+as drawn now, from section 7. They are the own readings of the band table of section 5.8,
 which `signoff run signoff/mixer.toml` repeats on the same netlist and
 setting in `.ci/run`. Every corner runs the 0.1 ns grid at reltol 1e-4. The
 band column gives the larger band of the two paths, from IM3 alone and with
@@ -589,21 +594,24 @@ paths, in dBc of the input tone.
 
 | Corner | `iip3_dbm` I, Q (dBm) | `iip3_im3_dbm` I, Q (dBm) | Band IM3, bound (dB) | `iip3_guarded_dbm` I, Q (dBm) | `iip3_im3_guarded_dbm` I, Q (dBm) | IM3 (dBc) | IM5 (dBc) | `swing_v` I, Q (V) |
 |---|---|---|---|---|---|---|---|---|
-| `tt` | 13.27, 13.24 | 22.62, 22.52 | 7.05, 3.28 | 9.99, 10.06 | 15.57, 15.57 | -95.0 | -91.5 | 0.384, 0.383 |
-| `ss_hot` | 15.32, 14.97 | 18.70, 18.78 | 6.59, 7.12 | 8.20, 8.20 | 12.21, 12.19 | -87.4 | -98.6 | 0.375, 0.375 |
-| `ff_cold` | 11.29, 11.30 | 14.56, 14.55 | 4.89, 6.95 | 4.35, 4.42 | 9.67, 9.75 | -79.1 | -91.9 | 0.390, 0.389 |
+| `tt` | 11.44, 11.46 | 15.82, 15.83 | 14.41, 11.97 | -0.52, -0.30 | 1.41, 1.72 | -81.6 | -90.8 | 0.381, 0.381 |
+| `ss_hot` | 16.08, 16.11 | 21.75, 21.53 | 10.77, 8.74 | 7.38, 7.36 | 10.99, 10.99 | -93.1 | -96.9 | 0.373, 0.373 |
+| `ff_cold` | 18.02, 18.05 | 20.86, 20.86 | 3.85, 5.25 | 12.77, 12.89 | 17.04, 17.01 | -91.7 | -106.0 | 0.387, 0.387 |
 
 The specification's `iip3` row of +3 dBm holds on `iip3_dbm` at every
-corner, with 8.29 dB to spare at `ff_cold`. Held at the limit plus the
-band, the `iip3_guarded` row holds at every corner, by 1.35 dB at
-`ff_cold`, and the guarantee row at `tt` holds on `iip3_im3_guarded_dbm`
-by 12.57 dB. The bands are 5 to 7 dB, against 0.3 to 3.3 dB on the first
-core, because the 0.1 ns grid now reads the core 6.5 to 7 dB above the
-finer grids at `tt` and `ss_hot` (section 6.3). The first core read
-`iip3_dbm` +8.86, +5.50 and +9.46 dBm and `iip3_im3_dbm` +12.33, +8.26
-and +11.70 dBm at `tt`, `ss_hot` and `ff_cold` on the same setting. The
-peak differential swing of 0.38 to 0.39 V is what the TIA outputs near
-0.77 V carry (REDPAL Architecture, section 5.3).
+corner, with 8.44 dB to spare at `tt`. Held at the limit plus the band, the
+`iip3_guarded` row holds at `ss_hot` and `ff_cold`, by 4.36 dB at
+`ss_hot`, and misses at `tt` by 3.52 dB. There the 0.1 ns grid reads the
+cancelled core 7 to 14 dB under its runs on the 1/30 and 1/90 ns grids,
+which read `iip3_dbm` +19.0 and +23.3 dBm, so the band is the grid's floor
+and not the circuit's (section 7.4). The miss stands in `signoff/pending`
+as `mixer:spec:iip3_guarded/schematic`. The guarantee row at `ff_cold`
+holds on `iip3_im3_guarded_dbm` by 4.01 dB against its +13 dBm (section
+7.7). The second core read `iip3_dbm` +13.24, +14.97 and +11.29 dBm and
+`iip3_im3_dbm` +22.52, +18.70 and +14.55 dBm at `tt`, `ss_hot` and
+`ff_cold` on the same setting, with bands of 4.8 to 7.1 dB. The peak
+differential swing of 0.37 to 0.39 V is what the TIA outputs near 0.77 V
+carry (REDPAL Architecture, section 5.3).
 
 ### 5.4 The floor against the cost at `tt`
 
@@ -794,16 +802,15 @@ below both. The miss stands in `signoff/pending` as
 ### 5.7 Half-width fault and cost
 
 The planted fault `aux_half_width` halves the width of every finger of Mn3-4
-and Mp3-4 and reruns the `iip3_guarantee_tt` row at `tt` on the bench's
-0.1 ns grid. With the fault the core as drawn now reads `iip3_im3_dbm`
-+19.55 dBm with a band of 5.20 dB, against +22.52 dBm with a band of 7.05 dB
-intact (section 5.8), so the fault is not caught. The drop of 3.0 dB lies
-well under twice the larger band, 14.1 dB. On the 1/90 ns grid alone the
-fault read +14.64 dBm against +15.96 dBm intact, a drop of 1.3 dB, now that
-the Gm stage sets the core's IIP3 (section 6.3). The fault stays in
-`signoff/mixer.toml` and is listed in `signoff/pending` with these figures.
-On the first core it read +12.03 dBm against +12.33 dBm intact on the 0.1
-ns grid.
+and Mp3-4 and reruns the guarantee row, now `iip3_guarantee_ff_cold` at
+`ff_cold` on the bench's 0.1 ns grid. With the fault the core as drawn now
+reads `iip3_im3_dbm` +16.06 dBm with a band of 1.74 dB, against +20.86 dBm
+with a band of 3.85 dB intact (section 5.8), so the fault is not caught.
+The drop of 4.8 dB lies under twice the larger band, 7.7 dB, and section
+7.7 gives the attempts. The fault stays in `signoff/mixer.toml` and is
+listed in `signoff/pending` with these figures. On the second core, with
+the row at `tt`, it read +19.55 dBm against +22.52 dBm intact, and on the
+first core +12.03 dBm against +12.33 dBm, both on the 0.1 ns grid.
 
 `signoff/budget.md` counts every run of CI with its CPU time.
 
@@ -818,8 +825,8 @@ because the fixed grid's readings scatter rather than settle (DR-44).
 
 A row holds a reading at its limit plus the band. `iip3_post.py` prints each
 figure less the band as `iip3_guarded_dbm` and `iip3_im3_guarded_dbm`, and
-the rows `iip3_guarded` at every corner and `iip3_guarantee_tt` at `tt`
-judge them against +3 dBm (DR-45). The `iip3` row stays on `iip3_dbm` as the
+the rows `iip3_guarded` at every corner against +3 dBm and
+`iip3_guarantee_ff_cold` at `ff_cold` against +13 dBm judge them (DR-45). The `iip3` row stays on `iip3_dbm` as the
 specification writes it. A comparison or a fault counts only where its
 difference exceeds twice the larger band of its two readings, and a
 comparison whose band exceeds its tolerance is undecided, which fails.
@@ -909,29 +916,39 @@ from the tables above.
 The study reads only the 0.1 ns grid on the core as drawn now. On the
 first core the 0.25 ns grid read bands of 1.4 to 6.8 dB and never cleared
 a row that the 0.1 ns grid missed, and it cannot resolve IM3 near -95 dBc.
-At every corner the 0.1 ns grid clears every row at the limit plus its
-band, by 1.35 dB at worst, on `iip3_dbm` at `ff_cold`. At `tt` it leaves
-the guarantee row twice the larger band of the intact and faulted cores,
-14.1 dB, under the intact +22.52 dBm, 5.4 dB above the row's +3 dBm.
+At `ss_hot` and `ff_cold` the 0.1 ns grid clears every row at the limit
+plus its band, by 4.36 dB at worst, on `iip3_dbm` at `ss_hot`. At `ff_cold`
+it leaves the guarantee row twice the larger band of the intact and faulted
+cores, 7.70 dB, under the intact +20.86 dBm, 0.16 dB above the row's +13
+dBm. At `tt` it misses the `iip3_guarded` row, since its band there is the
+grid's floor under the cancelled core (section 7.4), so no setting that the
+study reads is chosen at `tt`.
 
 The bench therefore runs one setting, the 0.1 ns grid at reltol 1e-4, at
-every corner. `tests/test_bands.py` compares it with the choice of the band
-table and the table's digests with the netlists built now.
+every corner, and the miss at `tt` stands in `signoff/pending`.
+`tests/test_bands.py` compares the setting with the choice of the band
+table where there is one, requires the pending row where there is none,
+and compares the table's digests with the netlists built now.
 
-At the bench's setting the half-width fault drops `iip3_im3_dbm` by 3.0 dB,
-against twice the larger band of 14.1 dB, so the floor swallows the drop
-and no catch in CI would count. The fault stays on the guarantee row, and
-the row on the Gm stage's own two-tone IIP3 to which REDPAL Architecture,
-section 8, then moves it is not written yet.
+At the bench's setting the half-width fault drops `iip3_im3_dbm` by 4.8 dB
+at `ff_cold`, against twice the larger band of 7.7 dB, so a catch in CI
+would not count, and the row sits where the faulted core clears it. The
+row on the Gm stage's own two-tone IIP3 to which REDPAL Architecture,
+section 8, then moves the fault is not written, since that bench does not
+drop at half width either (section 7.7).
 
-The band study of the core as drawn now ran 20 cases for 43883 CPU s, one
-thread each, with up to eleven runs on eight cores. A run of the bench's
-setting took 671 to 829 CPU s at the three corners and on the faulted core,
-against 1987 to 2070 CPU s on the 1/30 ns grid, about 1.4 times the first
-core's.
-the 1/30 ns grid.
+The band study of the core as drawn now ran 20 cases for 45,400 CPU s, one
+thread each, with up to seventeen runs on eight cores. A run of the bench's
+setting took 834 to 930 CPU s at the three corners and on the faulted core,
+against 2,402 to 2,598 CPU s on the 1/30 ns grid and 6,061 to 6,520 CPU s
+on the 1/90 ns grid. The second core's study ran the same 20 cases for
+43,883 CPU s.
 
 ## 6. Back end out of the Gm stage's way
+
+This section is the record of the second core, which the changes of
+section 7 replaced. Its tables were not run again on the core as drawn now
+except where section 7 says so.
 
 ### 6.1 Hand calculations
 
@@ -974,8 +991,9 @@ run's.
 | `ss_hot` | 3.40 | 6.8 | 9.12 | 1.90 | 28.8, 26.8 | 25.8, 24.1 | 23.7, 22.0 | 22.0, 20.4 |
 | `ff_cold` | 1.33 | 2.7 | 3.45 | 2.68 | 28.1, 27.0 | 25.0, 24.8 | 22.8, 23.0 | 21.1, 21.5 |
 
-The next table gives the core as drawn now, as `python3 backend.py table`
-wrote it from the runs of `make -C blocks/mixer/study backend`. The phase
+The next table gives the second core, as `python3 backend.py table`
+wrote it from the runs of `make -C blocks/mixer/study backend`. Section 7.2
+gives the core as drawn now. The phase
 margin is 180 degrees less the loop's phase lag at unity gain.
 
 | Corner | Rout (kohm) | Rs by hand (kohm) | Rs run (kohm) | Noise gain, Rf / Rs | Loop 70 kHz, hand, run (dB) | Loop 100 kHz, hand, run (dB) | Loop 130 kHz, hand, run (dB) | Loop 160 kHz, hand, run (dB) | Unity (MHz) | Phase margin (deg) |
@@ -985,7 +1003,7 @@ margin is 180 degrees less the loop's phase lag at unity gain.
 | `ff_cold` | 23.0 | 46.0 | 47.3 | 1.12 | 42.9, 40.9 | 39.7, 38.6 | 37.4, 36.7 | 35.6, 35.0 | 7.35 | 79 |
 
 Rs runs 1.2 to 1.4 times the hand value for the first stage and 1.0 to 1.4
-times for the stage as drawn now. The Gm output capacitance holds charge
+times for the second. The Gm output capacitance holds charge
 from one quarter to the next, and the gaps of 160 ps leave the output open,
 neither of which the hand model counts. The loop gains by hand lie between
 0.4 dB under and 3.1 dB above the runs'. In place the loop gain rose by 10 to 14 dB at 70 to
@@ -1094,7 +1112,7 @@ REDPAL Architecture, section 5.2, judges the back end by the cascade where
 that comparison is undecided. The TIA alone must read at least 6 dB above
 the Gm stage's own two-tone IIP3 at every corner. `make -C
 blocks/mixer/study gm-two-tone`, run with the full auxiliary width at the
-three corners on the stage as drawn now, read +17.67 dBm at `tt`, +13.65
+three corners on the second core's stage, read +17.67 dBm at `tt`, +13.65
 dBm at `ss_hot` and +16.30 dBm at `ff_cold`, the lower of its -25 and -37
 dBm levels. The TIA alone reads 11.5, 20.8 and 7.1 dB above those. That
 bench runs at ngspice's default tolerance without the kit's ngbehavior
@@ -1186,8 +1204,8 @@ The `startup` bench runs its three cases of section 4.4 at every corner and
 reads 4.25 mV at worst, at `ss_hot`. The first TIA's planted fault, a CMFB
 on the output PMOS sources, no longer latches, because the level-shift sinks
 still pull the outputs down through Rf. A one-off `signoff run` with that
-patch alone read 4.32 mV at worst, on an earlier version of this change's Gm
-stage with the TIA as drawn now. The planted fault `tia_no_startup`
+patch alone read 4.32 mV at worst, on an earlier version of the second core's
+Gm stage with its TIA. The planted fault `tia_no_startup`
 therefore also leaves out the level-shift sinks, so that nothing pulls
 outputs stuck at VDD back down. With it the `startup` bench reads 1069 mV
 at `ff_cold` against the 25 mV row, 6 of its 18 values outside. A variant
@@ -1258,6 +1276,21 @@ device of the stage as drawn now.
 
 The limiter replicas keep twice the gate replica's fingers, so each
 auxiliary device still carries half its saturated current (section 3.2).
+
+The table gives the Gm stage's output resistance, the source resistance
+that the quads present to a TIA input and the OTA's loop in place, as
+section 6.1 measures them, from the source runs of `python3 backend.py
+source` and the output-resistance and loop runs of its table command.
+
+| Corner | Rout (kohm) | Rs by hand (kohm) | Rs run (kohm) | Noise gain, Rf / Rs | Loop 70 kHz, hand, run (dB) | Loop 100 kHz, hand, run (dB) | Loop 130 kHz, hand, run (dB) | Loop 160 kHz, hand, run (dB) | Unity (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 41.6 | 83.2 | 126.8 | 1.07 | 41.2, 39.6 | 38.0, 36.8 | 35.6, 34.5 | 33.7, 32.7 | 5.06 | 81 |
+| `ss_hot` | 51.5 | 103.0 | 87.9 | 1.13 | 40.4, 37.3 | 37.1, 34.3 | 34.7, 32.0 | 32.7, 30.1 | 3.98 | 82 |
+| `ff_cold` | 30.3 | 60.6 | 59.5 | 1.13 | 42.8, 41.1 | 39.7, 38.7 | 37.3, 36.7 | 35.5, 35.0 | 6.87 | 81 |
+
+The lower current raises Rout from 32.2 to 41.6 kohm at `tt`, and Rf of
+9.45 kohm keeps the noise gain near 1.1, so the loop in place reads within
+0.4 dB of the second core's at 100 and 160 kHz.
 The TIA alone draws 315 uA at `tt`, 304 uA at `ss_hot` and 326 uA at
 `ff_cold`, with its outputs at 0.773, 0.846 and 0.692 V and its inputs at
 0.495, 0.523 and 0.460 V, from the operating points of `python3 backend.py
@@ -1265,11 +1298,112 @@ table`.
 
 ### 7.3 Sizing on the whole core
 
-<<SIZING>>
+The table gives `iip3_im3_dbm` of the weaker path on the `iip3` bench's deck,
+real quads and TIAs, on its 0.1 ns grid at reltol 1e-4 and -25 dBm per tone,
+for each design point at each corner of the study, with the stronger IM3
+product in dBc in brackets. `python3 sizing.py table` wrote it from the runs
+of `make -C blocks/mixer/study sizing`. A point is named by its NMOS
+auxiliary fingers n, NMOS gate replica fingers g and limiter replica ratio
+l, then the same for the PMOS side. A ratio of 1 puts the limiter replica at
+the gate replica's density, so the auxiliary device runs at its replica's
+current with Vds near 0.5 V, and a ratio of 2 runs it at half that current
+with Vds of 0.08 to 0.48 V, as the second core did. The drawn point's figures
+at `tt`, `ss_hot` and `ff_cold`, and at half width at `ff_cold`, are the own
+readings of the band study of section 7.4, which runs the same netlist. Its
+row without auxiliary devices takes the first point's runs at `tt` and
+`ff_cold`. Without auxiliary devices and limiters the two are the same core
+but for the fingers of the gate and limiter replicas, which reach the
+signal only through 100 kohm bias resistors. A blank cell was not run.
+
+| Point | State | `tt` | `ss_hot` | `ff_cold` | `ss_cold` | `ff_hot` | Worst |
+|---|---|---|---|---|---|---|---|
+| n4g4l1_p1g8l2 | full | +16.23 (-82.5) |  |  |  |  |  |
+| n6g4l1_p1g8l2 | full | +15.71 (-81.4) |  | +17.17 (-84.3) |  |  |  |
+| n8g4l1_p1g8l2 | full | +15.04 (-80.1) |  | +18.37 (-86.7) |  |  |  |
+| n8g4l1_p1g8l2 | none | +15.33 (-80.7) |  | +12.78 (-75.6) |  |  |  |
+| n16g8l2_p0g8l2 | full | +15.96 (-81.9) |  | +19.51 (-89.0) |  |  |  |
+| n12g8l2_p0g8l2 | full | +16.37 (-82.7) |  | +16.96 (-83.9) |  |  |  |
+| n12g8l1.5_p0g8l2 | full | +15.84 (-81.7) |  | +18.11 (-86.2) |  |  |  |
+| n16g8l2_p1g8l2 | full | +15.82 (-81.6) | +21.53 (-93.1) | +20.86 (-91.7) | +13.27 (-76.5) | +21.57 (-93.1) | +13.27 |
+| n16g8l2_p1g8l2 | half |  | +19.33 (-88.7) | +16.06 (-82.1) |  |  |  |
+| n16g8l2_p1g8l2 | none | +15.33 (-80.7) | +17.76 (-85.5) | +12.78 (-75.6) |  |  |  |
+
+The drawn point at half width also ran at `tt`, in the band study before
+the guarantee moved to `ff_cold`, and read +17.32 dBm with IM3 at -84.6 dBc
+(section 7.4). The table command does not read that run, since the band
+plan no longer holds it.
+
+The points were chosen from one-off two-tone runs of the Gm stage alone
+into ideal switches and TIAs at -25 dBm per tone, outside the Makefile,
+which ranked a ratio of 1 best at the hot corners and a ratio of 2 best at
+`tt` and the cold corners. On the whole core the 0.1 ns grid reads every
+point at `tt` within 1.1 dB of the core without auxiliary devices, +15.0 to
++16.4 dBm against +15.33 dBm. That grid does not resolve `tt`. The drawn
+point reads +25.3 and +29.9 dBm there on the 1/30 and 1/90 ns grids, while
+the core without auxiliary devices reads +14.7 and +15.2 dBm on the same
+grids (section 7.4). So at `tt` the cancellation adds about 15 dB on the
+finer grids, and the 0.1 ns grid reads the drawn point at its own floor,
+about -82 dBc.
+
+At `ff_cold` the 0.1 ns grid follows the auxiliary width. The core reads
++12.78 dBm without auxiliary devices, +17.17 and +18.37 dBm with 6 and 8
+fingers at a ratio of 1, +16.96 and +19.51 dBm with 12 and 16 fingers at a
+ratio of 2, and +20.86 dBm at the drawn point, whose one PMOS finger gives
+the PMOS input its own cancellation as the specification asks. The drawn
+point is 16 NMOS fingers and 1 PMOS finger at a ratio of 2, the best of the
+points at `ff_cold`, the corner at which the grid resolves the cancellation.
+The drawn point reads +13.27 dBm at `ss_cold`, IM3 at -76.5 dBc, and
++21.57 dBm at `ff_hot` on this grid, so `ss_cold` is its worst corner
+there. The runs at the other corners were cut to leave the machine
+to the band runs of section 7.4, so the first rounds' points have no
+`ss_hot`, `ss_cold` or `ff_hot` runs, and the drawn point has no half-width
+or no-auxiliary run at `ss_cold` and `ff_hot`.
+
+The null does not track every corner. At `ss_hot` the 0.1 ns grid reads
+the drawn point at +21.53 dBm, half width at +19.33 dBm and no auxiliary
+devices at +17.76 dBm, but the 1/30 and 1/90 ns grids read the drawn point
+at +15.2 dBm there, so that grid reads `ss_hot` 6.3 dB high. On the finer
+grids the drawn point reads +29.9 dBm at `tt`, +23.9 dBm at `ff_cold` and
++15.3 dBm at `ss_hot`, the worst of the three, on the weaker path of the
+1/90 ns grid. `ss_cold` and `ff_hot` have no runs on the finer grids. The fit of section 7.5 shows the
+same, a null at `tt` and `ff_cold` and most of the main term left at the hot
+corners, where the limiters hold the NMOS auxiliary Vds at 0.10 to 0.14 V.
 
 ### 7.4 Bands of the points that the choice rests on
 
-<<BANDS>>
+The table gives the five readings of section 5.8 for each point that the
+choice rests on, at `tt` and at `ff_cold`, the corner of the guarantee
+(section 7.7), on the I path, with the stronger IM3 product of the own
+reading in dBc. The drawn point and its half width at `ff_cold` are the band
+table's cores of section 5.8. The core without auxiliary devices at `tt`
+ran the same five cases through the run function of `sizing.py`, from a
+one-off script outside the Makefile. A blank cell was not run.
+
+| Point | Corner | own | step/3 | step/9 | reltol/3 | reltol/9 | Band (dB) | IM3 own (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| drawn | `tt` | +15.82 | +25.79 | +30.23 | +15.84 | +17.05 | 14.41 | -81.6 |
+| half width | `tt` | +17.32 | | | | | | -84.6 |
+| none | `tt` | +15.33 | +14.79 | +15.26 | +15.41 | +17.75 | 2.96 | -80.7 |
+| drawn | `ff_cold` | +20.86 | +22.75 | +23.91 | +20.39 | +20.08 | 3.83 | -91.7 |
+| half width | `ff_cold` | +16.07 | +17.69 | +17.23 | +15.99 | +15.93 | 1.77 | -82.1 |
+| none | `ff_cold` | +12.78 | | | | | | -75.6 |
+
+The core without auxiliary devices is converged at `tt`. Its 1/30 and 1/90
+ns runs read within 0.6 dB of its own, and its band of 3.0 dB comes from the
+run at reltol 1.1e-5. The drawn point is not, since its finer grids read it
+10 and 14 dB above the bench's grid. So at `tt` the bench's grid reads the
+drawn point at about -82 dBc, 1 dB under the core without auxiliary devices,
+and neither half width nor none lies above that floor there.
+
+At `ff_cold` the drawn point's band is 3.8 dB and its finer grids read it
+higher. Half width reads 4.8 dB under it on the bench's grid and 6.7 dB
+under it on the 1/90 ns grid, with a band of 1.8 dB and its IM3 at -82 dBc,
+10 dB above the drawn point's. The core without auxiliary devices reads
++12.78 dBm there, IM3 at -76 dBc. The half-width core at `tt` and the core
+without auxiliary devices at `ff_cold` were not run on the finer settings,
+since the machine's time went to the band runs of the three specification
+corners and of the fault. The band study ran 25 cases of these cores for
+about 56,300 CPU s, with up to seventeen runs on eight cores.
 
 ### 7.5 Fit, its bias condition and the two-tone
 
@@ -1316,6 +1450,28 @@ no mismatch is simulated. `tests/test_gm_study.py` holds the check's cases
 just under and just past 1 % in both senses, a branch that counts its
 auxiliary device, and a missing, zero or unreadable current.
 
+The table compares the fit's two-tone at -25 dBm with the whole core's
+`iip3_im3_dbm` on the 1/90 ns grid, the finest reading of section 7.4, and
+with the Gm stage's own two-tone into ideal switches and TIAs from `make -C
+blocks/mixer/study gm-two-tone`, the lower of its -25 and -37 dBm levels.
+A blank cell was not run.
+
+| Auxiliary | Corner | Fit at -25 dBm (dBm) | Core, 1/90 ns (dBm) | Fit less core (dB) | Gm stage two-tone (dBm) |
+|---|---|---|---|---|---|
+| full | `tt` | 31.1 | 30.2 | +0.9 | 18.3 |
+| half | `tt` | 18.9 | | | 23.3 |
+| none | `tt` | 15.4 | 15.3 | +0.1 | 16.4 |
+| full | `ff_cold` | 33.5 | 23.9 | +9.6 | 18.1 |
+| half | `ff_cold` | 16.8 | 17.2 | -0.4 | 19.3 |
+| none | `ff_cold` | 14.4 | | | 15.4 |
+
+On the whole core the fit agrees within 1 dB in four of the five cases
+run, and misses by 9.6 dB at full width at `ff_cold`, where the fit's null
+magnifies any difference. The Gm stage's own two-tone bench disagrees with
+both by up to 12 dB and rises at half width at both corners, so its ideal
+switches and TIAs do not load the stage as the core does. The first
+stage's fit and two-tone differed by 1.5 to 14.3 dB at `tt` (section 3.6).
+
 ### 7.6 Where the auxiliary devices work
 
 The table gives each auxiliary device's operating point at each corner,
@@ -1348,8 +1504,84 @@ replica's density would give without the limiter.
 
 ### 7.7 Guarantee and the half-width fault
 
-<<FAULT>>
+The guarantee is stated at `ff_cold`, the row `iip3_guarantee_ff_cold`. At
+`tt` the bench's grid reads the drawn point at its floor (section 7.4), so
+the guaranteed figure there would be the grid's and not the circuit's, and
+the half-width fault reads above the intact core there. At `ff_cold` the
+bench's reading follows the auxiliary width, its band is the smallest of the
+three corners, and the fit places the null there as at `tt` (section 7.5).
+
+The converged figure at `ff_cold` is the bench's reading less its band,
++20.86 less 3.85 dB, +17.01 dBm on the weaker path. Extraction is allowed
+2 dB. It adds capacitance at the Gm outputs and the switch nodes, which the
+160 ps gaps leave open, and the first core moved 2.2 dB between gaps of 20
+and 160 ps by that mechanism (DR-35). That gives +15.0 dBm. The row must also
+sit twice the larger band of the intact and faulted cores under the intact
+reading (DR-46), +20.86 less 7.70 dB, +13.16 dBm, which is the lower. The row
+therefore guarantees +13 dBm on `iip3_im3_dbm` less its band at `ff_cold`.
+The intact core clears it with +17.01 dBm.
+
+The fault `aux_half_width` halves every finger of Mn3-4 and Mp3-4 and reruns
+that row at `ff_cold`. The table gives the two attempts that were run, each
+on the bench's 0.1 ns grid with the faulted core's own reading.
+
+| Attempt | Guarantee corner | Intact (dBm) | Band | Half width (dBm) | Band | Drop (dB) | Twice the larger band (dB) | Half width less its band (dBm) | Row (dBm) | Caught |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | `tt` | +15.82 | 14.41 | +17.32 | not run | -1.50 | 28.8 or more | | +3 | no |
+| 2 | `ff_cold` | +20.86 | 3.85 | +16.06 | 1.74 | +4.80 | 7.70 | +14.32 | +13 | no |
+
+The first attempt kept the guarantee at `tt`, where the half-width core reads
+1.5 dB above the intact one on the bench's grid. The second moved it to
+`ff_cold`, where the fault drops the reading by 4.8 dB, and by 6.7 dB on the
+1/90 ns grid. The drop lies under twice the larger band, so the row sits
+under the faulted core and the fault is not caught. A third attempt, with
+another cancellation design, was not run. The Gm stage's own two-tone, into
+ideal switches and TIAs with the kit's ngbehavior line, reads +18.06 dBm at
+full width, +19.26 dBm at half width and +15.39 dBm without auxiliary devices
+at `ff_cold`, and +18.27, +23.33 and +16.45 dBm at `tt`, the lower of its
+two levels. It does not drop at half width at either corner, so by DR-46 a
+catch would not count on the stage's own bench either. The whole core drops
+at `ff_cold` where the stage alone rises, which the study has not explained.
+The pending row `mixer:faults:aux_half_width` gives the second attempt.
 
 ### 7.8 Cost levers, budget and crossings
 
-<<LEVERS>>
+The table gives `conv` and `bw` at each corner without and with bypass=1 on
+the core as drawn now, from `make -C blocks/mixer/study levers`, which runs
+each bench's own deck with one line changed. CPU times are those of one
+ngspice run with one thread, beside up to sixteen other runs on eight
+cores.
+
+| Bench | Corner | Without bypass | With bypass | Change | CPU s without, with |
+|---|---|---|---|---|---|
+| `conv` gain I, Q (dB) | `tt` | 20.6057, 20.6739 | 20.6037, 20.6730 | -0.0020 dB | 154, 110 |
+| `conv` gain I, Q (dB) | `ss_hot` | 20.4668, 20.5349 | 20.4702, 20.5378 | +0.0034 dB | 161, 124 |
+| `conv` gain I, Q (dB) | `ff_cold` | 20.6270, 20.6953 | 20.6167, 20.6858 | -0.0103 dB | 153, 125 |
+| `bw` I, Q (kHz) | `tt` | 470.597, 470.570 | 470.736, 471.168 | +0.13 % | 285, 233 |
+| `bw` I, Q (kHz) | `ss_hot` | 363.398, 363.413 | 363.723, 363.750 | +0.09 % | 291, 236 |
+| `bw` I, Q (kHz) | `ff_cold` | 629.586, 629.584 | 629.090, 630.338 | +0.12 % | 269, 222 |
+
+Bypass moves the gain by 0.010 dB and the bandwidth by 0.13 % at most and
+saves 17 to 29 % of the time, inside the rule of section 5.6, so `conv` and
+`bw` keep it. The change column gives the larger move of the two paths.
+The gate sources without breakpoints were not checked again on the core as
+drawn now. Their check against the pulse gates at reltol 3e-6 takes three
+runs of 2,500 to 3,100 CPU s, which did not fit beside the band runs of
+section 7.4, so the pending row `plan:mixer:bench:iip3_gates` keeps the
+second core's figures and says so.
+
+The current budget of section 2.4 gives 1.21 mA at `tt` and about 1.25 mA at
+`ff_cold`, 0.25 mA under the 1.5 mA row.
+
+`make -C blocks/mixer/study crossings` ran `conv` once at each crossing,
+outside CI. The table gives it.
+
+| Corner | Gain I (dB) | Gain Q (dB) | I/Q imbalance (dB) | Q lead (deg) |
+|---|---|---|---|---|
+| `ss_cold` | 21.47 | 21.54 | 0.070 | 89.99 |
+| `ff_hot` | 18.65 | 18.72 | 0.063 | 89.98 |
+| `ss_hot_low` | 18.09 | 18.16 | 0.071 | 90.01 |
+| `ff_cold_high` | 22.97 | 23.04 | 0.070 | 89.99 |
+
+Every crossing holds the gain row, slow devices with low passives by 0.09
+dB, as on the second core (section 6.5).
